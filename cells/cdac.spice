@@ -1,0 +1,660 @@
+* ------------------------------------------------------------------------------
+* cdac.spice     sampling capacitors and binary reference array
+* ------------------------------------------------------------------------------
+
+.subckt cdac p n vref pre preb
++ polp7 polp6 polp5 polp4 polp3 polp2 polp1 polp0
++ polp7b polp6b polp5b polp4b polp3b polp2b polp1b polp0b
++ poln7 poln6 poln5 poln4 poln3 poln2 poln1 poln0
++ poln7b poln6b poln5b poln4b poln3b poln2b poln1b poln0b
++ vss
+
+* Unit Cu is cap_cmim 2 x 2 um, 6.32 fF typical (area 1.5 fF/um2, edge
+* 0.04 fF/um). Every unit is its own instance so that units mismatch on their
+* own. Plate a is the top plate, precharged to vref; plate b the bottom plate,
+* precharged to vss.
+*
+* Switch widths scale with the bit from bit 0, so the time constant and the
+* junction and injected charge per unit are the same for every bit:
+*   polarity gates   NMOS 0.2 um x 2^k at L 0.5 um, PMOS 0.2 um x 2^k at L 0.13 um
+*                    bit 7 about 0.9 kohm at ss, 1.08 V, -20 C, 0.6 V, so the
+*                    sharing time constant stays below 1 ns
+*   precharge        PMOS and NMOS 0.15 um x 2^k at L 0.13 um, the smallest
+*                    width at bit 0
+* TG NMOS uses L 0.5 um because the kit's threshold falls with L; at slow a
+* 0.13 um NMOS is off with its source at the 0.6 V common mode.
+
+* ------------------------------------------------------------------------------
+* bit 7, 128 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa7  a7 preb vref vref  sg13_lv_pmos w=19.2u  l=0.13u ng=16
+XMb7  b7 pre vss vss     sg13_lv_nmos w=19.2u  l=0.13u ng=16
+
+* polarity: a to p and b to n
+XNap7 a7 polp7  p vss    sg13_lv_nmos w=25.6u  l=0.5u  ng=16
+XPap7 a7 polp7b p vref   sg13_lv_pmos w=25.6u  l=0.13u ng=16
+XNbn7 b7 polp7  n vss    sg13_lv_nmos w=25.6u  l=0.5u  ng=16
+XPbn7 b7 polp7b n vref   sg13_lv_pmos w=25.6u  l=0.13u ng=16
+
+* polarity: a to n and b to p
+XNan7 a7 poln7  n vss    sg13_lv_nmos w=25.6u  l=0.5u  ng=16
+XPan7 a7 poln7b n vref   sg13_lv_pmos w=25.6u  l=0.13u ng=16
+XNbp7 b7 poln7  p vss    sg13_lv_nmos w=25.6u  l=0.5u  ng=16
+XPbp7 b7 poln7b p vref   sg13_lv_pmos w=25.6u  l=0.13u ng=16
+
+* units
+XC7_0 a7 b7 cap_cmim w=2u l=2u
+XC7_1 a7 b7 cap_cmim w=2u l=2u
+XC7_2 a7 b7 cap_cmim w=2u l=2u
+XC7_3 a7 b7 cap_cmim w=2u l=2u
+XC7_4 a7 b7 cap_cmim w=2u l=2u
+XC7_5 a7 b7 cap_cmim w=2u l=2u
+XC7_6 a7 b7 cap_cmim w=2u l=2u
+XC7_7 a7 b7 cap_cmim w=2u l=2u
+XC7_8 a7 b7 cap_cmim w=2u l=2u
+XC7_9 a7 b7 cap_cmim w=2u l=2u
+XC7_10 a7 b7 cap_cmim w=2u l=2u
+XC7_11 a7 b7 cap_cmim w=2u l=2u
+XC7_12 a7 b7 cap_cmim w=2u l=2u
+XC7_13 a7 b7 cap_cmim w=2u l=2u
+XC7_14 a7 b7 cap_cmim w=2u l=2u
+XC7_15 a7 b7 cap_cmim w=2u l=2u
+XC7_16 a7 b7 cap_cmim w=2u l=2u
+XC7_17 a7 b7 cap_cmim w=2u l=2u
+XC7_18 a7 b7 cap_cmim w=2u l=2u
+XC7_19 a7 b7 cap_cmim w=2u l=2u
+XC7_20 a7 b7 cap_cmim w=2u l=2u
+XC7_21 a7 b7 cap_cmim w=2u l=2u
+XC7_22 a7 b7 cap_cmim w=2u l=2u
+XC7_23 a7 b7 cap_cmim w=2u l=2u
+XC7_24 a7 b7 cap_cmim w=2u l=2u
+XC7_25 a7 b7 cap_cmim w=2u l=2u
+XC7_26 a7 b7 cap_cmim w=2u l=2u
+XC7_27 a7 b7 cap_cmim w=2u l=2u
+XC7_28 a7 b7 cap_cmim w=2u l=2u
+XC7_29 a7 b7 cap_cmim w=2u l=2u
+XC7_30 a7 b7 cap_cmim w=2u l=2u
+XC7_31 a7 b7 cap_cmim w=2u l=2u
+XC7_32 a7 b7 cap_cmim w=2u l=2u
+XC7_33 a7 b7 cap_cmim w=2u l=2u
+XC7_34 a7 b7 cap_cmim w=2u l=2u
+XC7_35 a7 b7 cap_cmim w=2u l=2u
+XC7_36 a7 b7 cap_cmim w=2u l=2u
+XC7_37 a7 b7 cap_cmim w=2u l=2u
+XC7_38 a7 b7 cap_cmim w=2u l=2u
+XC7_39 a7 b7 cap_cmim w=2u l=2u
+XC7_40 a7 b7 cap_cmim w=2u l=2u
+XC7_41 a7 b7 cap_cmim w=2u l=2u
+XC7_42 a7 b7 cap_cmim w=2u l=2u
+XC7_43 a7 b7 cap_cmim w=2u l=2u
+XC7_44 a7 b7 cap_cmim w=2u l=2u
+XC7_45 a7 b7 cap_cmim w=2u l=2u
+XC7_46 a7 b7 cap_cmim w=2u l=2u
+XC7_47 a7 b7 cap_cmim w=2u l=2u
+XC7_48 a7 b7 cap_cmim w=2u l=2u
+XC7_49 a7 b7 cap_cmim w=2u l=2u
+XC7_50 a7 b7 cap_cmim w=2u l=2u
+XC7_51 a7 b7 cap_cmim w=2u l=2u
+XC7_52 a7 b7 cap_cmim w=2u l=2u
+XC7_53 a7 b7 cap_cmim w=2u l=2u
+XC7_54 a7 b7 cap_cmim w=2u l=2u
+XC7_55 a7 b7 cap_cmim w=2u l=2u
+XC7_56 a7 b7 cap_cmim w=2u l=2u
+XC7_57 a7 b7 cap_cmim w=2u l=2u
+XC7_58 a7 b7 cap_cmim w=2u l=2u
+XC7_59 a7 b7 cap_cmim w=2u l=2u
+XC7_60 a7 b7 cap_cmim w=2u l=2u
+XC7_61 a7 b7 cap_cmim w=2u l=2u
+XC7_62 a7 b7 cap_cmim w=2u l=2u
+XC7_63 a7 b7 cap_cmim w=2u l=2u
+XC7_64 a7 b7 cap_cmim w=2u l=2u
+XC7_65 a7 b7 cap_cmim w=2u l=2u
+XC7_66 a7 b7 cap_cmim w=2u l=2u
+XC7_67 a7 b7 cap_cmim w=2u l=2u
+XC7_68 a7 b7 cap_cmim w=2u l=2u
+XC7_69 a7 b7 cap_cmim w=2u l=2u
+XC7_70 a7 b7 cap_cmim w=2u l=2u
+XC7_71 a7 b7 cap_cmim w=2u l=2u
+XC7_72 a7 b7 cap_cmim w=2u l=2u
+XC7_73 a7 b7 cap_cmim w=2u l=2u
+XC7_74 a7 b7 cap_cmim w=2u l=2u
+XC7_75 a7 b7 cap_cmim w=2u l=2u
+XC7_76 a7 b7 cap_cmim w=2u l=2u
+XC7_77 a7 b7 cap_cmim w=2u l=2u
+XC7_78 a7 b7 cap_cmim w=2u l=2u
+XC7_79 a7 b7 cap_cmim w=2u l=2u
+XC7_80 a7 b7 cap_cmim w=2u l=2u
+XC7_81 a7 b7 cap_cmim w=2u l=2u
+XC7_82 a7 b7 cap_cmim w=2u l=2u
+XC7_83 a7 b7 cap_cmim w=2u l=2u
+XC7_84 a7 b7 cap_cmim w=2u l=2u
+XC7_85 a7 b7 cap_cmim w=2u l=2u
+XC7_86 a7 b7 cap_cmim w=2u l=2u
+XC7_87 a7 b7 cap_cmim w=2u l=2u
+XC7_88 a7 b7 cap_cmim w=2u l=2u
+XC7_89 a7 b7 cap_cmim w=2u l=2u
+XC7_90 a7 b7 cap_cmim w=2u l=2u
+XC7_91 a7 b7 cap_cmim w=2u l=2u
+XC7_92 a7 b7 cap_cmim w=2u l=2u
+XC7_93 a7 b7 cap_cmim w=2u l=2u
+XC7_94 a7 b7 cap_cmim w=2u l=2u
+XC7_95 a7 b7 cap_cmim w=2u l=2u
+XC7_96 a7 b7 cap_cmim w=2u l=2u
+XC7_97 a7 b7 cap_cmim w=2u l=2u
+XC7_98 a7 b7 cap_cmim w=2u l=2u
+XC7_99 a7 b7 cap_cmim w=2u l=2u
+XC7_100 a7 b7 cap_cmim w=2u l=2u
+XC7_101 a7 b7 cap_cmim w=2u l=2u
+XC7_102 a7 b7 cap_cmim w=2u l=2u
+XC7_103 a7 b7 cap_cmim w=2u l=2u
+XC7_104 a7 b7 cap_cmim w=2u l=2u
+XC7_105 a7 b7 cap_cmim w=2u l=2u
+XC7_106 a7 b7 cap_cmim w=2u l=2u
+XC7_107 a7 b7 cap_cmim w=2u l=2u
+XC7_108 a7 b7 cap_cmim w=2u l=2u
+XC7_109 a7 b7 cap_cmim w=2u l=2u
+XC7_110 a7 b7 cap_cmim w=2u l=2u
+XC7_111 a7 b7 cap_cmim w=2u l=2u
+XC7_112 a7 b7 cap_cmim w=2u l=2u
+XC7_113 a7 b7 cap_cmim w=2u l=2u
+XC7_114 a7 b7 cap_cmim w=2u l=2u
+XC7_115 a7 b7 cap_cmim w=2u l=2u
+XC7_116 a7 b7 cap_cmim w=2u l=2u
+XC7_117 a7 b7 cap_cmim w=2u l=2u
+XC7_118 a7 b7 cap_cmim w=2u l=2u
+XC7_119 a7 b7 cap_cmim w=2u l=2u
+XC7_120 a7 b7 cap_cmim w=2u l=2u
+XC7_121 a7 b7 cap_cmim w=2u l=2u
+XC7_122 a7 b7 cap_cmim w=2u l=2u
+XC7_123 a7 b7 cap_cmim w=2u l=2u
+XC7_124 a7 b7 cap_cmim w=2u l=2u
+XC7_125 a7 b7 cap_cmim w=2u l=2u
+XC7_126 a7 b7 cap_cmim w=2u l=2u
+XC7_127 a7 b7 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa7  a7 vss cparasitic c=6.70f
+Xwb7  b7 vss cparasitic c=19.50f
+
+* ------------------------------------------------------------------------------
+* bit 6, 64 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa6  a6 preb vref vref  sg13_lv_pmos w=9.6u   l=0.13u ng=8
+XMb6  b6 pre vss vss     sg13_lv_nmos w=9.6u   l=0.13u ng=8
+
+* polarity: a to p and b to n
+XNap6 a6 polp6  p vss    sg13_lv_nmos w=12.8u  l=0.5u  ng=8
+XPap6 a6 polp6b p vref   sg13_lv_pmos w=12.8u  l=0.13u ng=8
+XNbn6 b6 polp6  n vss    sg13_lv_nmos w=12.8u  l=0.5u  ng=8
+XPbn6 b6 polp6b n vref   sg13_lv_pmos w=12.8u  l=0.13u ng=8
+
+* polarity: a to n and b to p
+XNan6 a6 poln6  n vss    sg13_lv_nmos w=12.8u  l=0.5u  ng=8
+XPan6 a6 poln6b n vref   sg13_lv_pmos w=12.8u  l=0.13u ng=8
+XNbp6 b6 poln6  p vss    sg13_lv_nmos w=12.8u  l=0.5u  ng=8
+XPbp6 b6 poln6b p vref   sg13_lv_pmos w=12.8u  l=0.13u ng=8
+
+* units
+XC6_0 a6 b6 cap_cmim w=2u l=2u
+XC6_1 a6 b6 cap_cmim w=2u l=2u
+XC6_2 a6 b6 cap_cmim w=2u l=2u
+XC6_3 a6 b6 cap_cmim w=2u l=2u
+XC6_4 a6 b6 cap_cmim w=2u l=2u
+XC6_5 a6 b6 cap_cmim w=2u l=2u
+XC6_6 a6 b6 cap_cmim w=2u l=2u
+XC6_7 a6 b6 cap_cmim w=2u l=2u
+XC6_8 a6 b6 cap_cmim w=2u l=2u
+XC6_9 a6 b6 cap_cmim w=2u l=2u
+XC6_10 a6 b6 cap_cmim w=2u l=2u
+XC6_11 a6 b6 cap_cmim w=2u l=2u
+XC6_12 a6 b6 cap_cmim w=2u l=2u
+XC6_13 a6 b6 cap_cmim w=2u l=2u
+XC6_14 a6 b6 cap_cmim w=2u l=2u
+XC6_15 a6 b6 cap_cmim w=2u l=2u
+XC6_16 a6 b6 cap_cmim w=2u l=2u
+XC6_17 a6 b6 cap_cmim w=2u l=2u
+XC6_18 a6 b6 cap_cmim w=2u l=2u
+XC6_19 a6 b6 cap_cmim w=2u l=2u
+XC6_20 a6 b6 cap_cmim w=2u l=2u
+XC6_21 a6 b6 cap_cmim w=2u l=2u
+XC6_22 a6 b6 cap_cmim w=2u l=2u
+XC6_23 a6 b6 cap_cmim w=2u l=2u
+XC6_24 a6 b6 cap_cmim w=2u l=2u
+XC6_25 a6 b6 cap_cmim w=2u l=2u
+XC6_26 a6 b6 cap_cmim w=2u l=2u
+XC6_27 a6 b6 cap_cmim w=2u l=2u
+XC6_28 a6 b6 cap_cmim w=2u l=2u
+XC6_29 a6 b6 cap_cmim w=2u l=2u
+XC6_30 a6 b6 cap_cmim w=2u l=2u
+XC6_31 a6 b6 cap_cmim w=2u l=2u
+XC6_32 a6 b6 cap_cmim w=2u l=2u
+XC6_33 a6 b6 cap_cmim w=2u l=2u
+XC6_34 a6 b6 cap_cmim w=2u l=2u
+XC6_35 a6 b6 cap_cmim w=2u l=2u
+XC6_36 a6 b6 cap_cmim w=2u l=2u
+XC6_37 a6 b6 cap_cmim w=2u l=2u
+XC6_38 a6 b6 cap_cmim w=2u l=2u
+XC6_39 a6 b6 cap_cmim w=2u l=2u
+XC6_40 a6 b6 cap_cmim w=2u l=2u
+XC6_41 a6 b6 cap_cmim w=2u l=2u
+XC6_42 a6 b6 cap_cmim w=2u l=2u
+XC6_43 a6 b6 cap_cmim w=2u l=2u
+XC6_44 a6 b6 cap_cmim w=2u l=2u
+XC6_45 a6 b6 cap_cmim w=2u l=2u
+XC6_46 a6 b6 cap_cmim w=2u l=2u
+XC6_47 a6 b6 cap_cmim w=2u l=2u
+XC6_48 a6 b6 cap_cmim w=2u l=2u
+XC6_49 a6 b6 cap_cmim w=2u l=2u
+XC6_50 a6 b6 cap_cmim w=2u l=2u
+XC6_51 a6 b6 cap_cmim w=2u l=2u
+XC6_52 a6 b6 cap_cmim w=2u l=2u
+XC6_53 a6 b6 cap_cmim w=2u l=2u
+XC6_54 a6 b6 cap_cmim w=2u l=2u
+XC6_55 a6 b6 cap_cmim w=2u l=2u
+XC6_56 a6 b6 cap_cmim w=2u l=2u
+XC6_57 a6 b6 cap_cmim w=2u l=2u
+XC6_58 a6 b6 cap_cmim w=2u l=2u
+XC6_59 a6 b6 cap_cmim w=2u l=2u
+XC6_60 a6 b6 cap_cmim w=2u l=2u
+XC6_61 a6 b6 cap_cmim w=2u l=2u
+XC6_62 a6 b6 cap_cmim w=2u l=2u
+XC6_63 a6 b6 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa6  a6 vss cparasitic c=3.50f
+Xwb6  b6 vss cparasitic c=9.90f
+
+* ------------------------------------------------------------------------------
+* bit 5, 32 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa5  a5 preb vref vref  sg13_lv_pmos w=4.8u   l=0.13u ng=4
+XMb5  b5 pre vss vss     sg13_lv_nmos w=4.8u   l=0.13u ng=4
+
+* polarity: a to p and b to n
+XNap5 a5 polp5  p vss    sg13_lv_nmos w=6.4u   l=0.5u  ng=4
+XPap5 a5 polp5b p vref   sg13_lv_pmos w=6.4u   l=0.13u ng=4
+XNbn5 b5 polp5  n vss    sg13_lv_nmos w=6.4u   l=0.5u  ng=4
+XPbn5 b5 polp5b n vref   sg13_lv_pmos w=6.4u   l=0.13u ng=4
+
+* polarity: a to n and b to p
+XNan5 a5 poln5  n vss    sg13_lv_nmos w=6.4u   l=0.5u  ng=4
+XPan5 a5 poln5b n vref   sg13_lv_pmos w=6.4u   l=0.13u ng=4
+XNbp5 b5 poln5  p vss    sg13_lv_nmos w=6.4u   l=0.5u  ng=4
+XPbp5 b5 poln5b p vref   sg13_lv_pmos w=6.4u   l=0.13u ng=4
+
+* units
+XC5_0 a5 b5 cap_cmim w=2u l=2u
+XC5_1 a5 b5 cap_cmim w=2u l=2u
+XC5_2 a5 b5 cap_cmim w=2u l=2u
+XC5_3 a5 b5 cap_cmim w=2u l=2u
+XC5_4 a5 b5 cap_cmim w=2u l=2u
+XC5_5 a5 b5 cap_cmim w=2u l=2u
+XC5_6 a5 b5 cap_cmim w=2u l=2u
+XC5_7 a5 b5 cap_cmim w=2u l=2u
+XC5_8 a5 b5 cap_cmim w=2u l=2u
+XC5_9 a5 b5 cap_cmim w=2u l=2u
+XC5_10 a5 b5 cap_cmim w=2u l=2u
+XC5_11 a5 b5 cap_cmim w=2u l=2u
+XC5_12 a5 b5 cap_cmim w=2u l=2u
+XC5_13 a5 b5 cap_cmim w=2u l=2u
+XC5_14 a5 b5 cap_cmim w=2u l=2u
+XC5_15 a5 b5 cap_cmim w=2u l=2u
+XC5_16 a5 b5 cap_cmim w=2u l=2u
+XC5_17 a5 b5 cap_cmim w=2u l=2u
+XC5_18 a5 b5 cap_cmim w=2u l=2u
+XC5_19 a5 b5 cap_cmim w=2u l=2u
+XC5_20 a5 b5 cap_cmim w=2u l=2u
+XC5_21 a5 b5 cap_cmim w=2u l=2u
+XC5_22 a5 b5 cap_cmim w=2u l=2u
+XC5_23 a5 b5 cap_cmim w=2u l=2u
+XC5_24 a5 b5 cap_cmim w=2u l=2u
+XC5_25 a5 b5 cap_cmim w=2u l=2u
+XC5_26 a5 b5 cap_cmim w=2u l=2u
+XC5_27 a5 b5 cap_cmim w=2u l=2u
+XC5_28 a5 b5 cap_cmim w=2u l=2u
+XC5_29 a5 b5 cap_cmim w=2u l=2u
+XC5_30 a5 b5 cap_cmim w=2u l=2u
+XC5_31 a5 b5 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa5  a5 vss cparasitic c=1.90f
+Xwb5  b5 vss cparasitic c=5.10f
+
+* ------------------------------------------------------------------------------
+* bit 4, 16 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa4  a4 preb vref vref  sg13_lv_pmos w=2.4u   l=0.13u ng=2
+XMb4  b4 pre vss vss     sg13_lv_nmos w=2.4u   l=0.13u ng=2
+
+* polarity: a to p and b to n
+XNap4 a4 polp4  p vss    sg13_lv_nmos w=3.2u   l=0.5u  ng=2
+XPap4 a4 polp4b p vref   sg13_lv_pmos w=3.2u   l=0.13u ng=2
+XNbn4 b4 polp4  n vss    sg13_lv_nmos w=3.2u   l=0.5u  ng=2
+XPbn4 b4 polp4b n vref   sg13_lv_pmos w=3.2u   l=0.13u ng=2
+
+* polarity: a to n and b to p
+XNan4 a4 poln4  n vss    sg13_lv_nmos w=3.2u   l=0.5u  ng=2
+XPan4 a4 poln4b n vref   sg13_lv_pmos w=3.2u   l=0.13u ng=2
+XNbp4 b4 poln4  p vss    sg13_lv_nmos w=3.2u   l=0.5u  ng=2
+XPbp4 b4 poln4b p vref   sg13_lv_pmos w=3.2u   l=0.13u ng=2
+
+* units
+XC4_0 a4 b4 cap_cmim w=2u l=2u
+XC4_1 a4 b4 cap_cmim w=2u l=2u
+XC4_2 a4 b4 cap_cmim w=2u l=2u
+XC4_3 a4 b4 cap_cmim w=2u l=2u
+XC4_4 a4 b4 cap_cmim w=2u l=2u
+XC4_5 a4 b4 cap_cmim w=2u l=2u
+XC4_6 a4 b4 cap_cmim w=2u l=2u
+XC4_7 a4 b4 cap_cmim w=2u l=2u
+XC4_8 a4 b4 cap_cmim w=2u l=2u
+XC4_9 a4 b4 cap_cmim w=2u l=2u
+XC4_10 a4 b4 cap_cmim w=2u l=2u
+XC4_11 a4 b4 cap_cmim w=2u l=2u
+XC4_12 a4 b4 cap_cmim w=2u l=2u
+XC4_13 a4 b4 cap_cmim w=2u l=2u
+XC4_14 a4 b4 cap_cmim w=2u l=2u
+XC4_15 a4 b4 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa4  a4 vss cparasitic c=1.10f
+Xwb4  b4 vss cparasitic c=2.70f
+
+* ------------------------------------------------------------------------------
+* bit 3, 8 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa3  a3 preb vref vref  sg13_lv_pmos w=1.2u   l=0.13u ng=1
+XMb3  b3 pre vss vss     sg13_lv_nmos w=1.2u   l=0.13u ng=1
+
+* polarity: a to p and b to n
+XNap3 a3 polp3  p vss    sg13_lv_nmos w=1.6u   l=0.5u  ng=1
+XPap3 a3 polp3b p vref   sg13_lv_pmos w=1.6u   l=0.13u ng=1
+XNbn3 b3 polp3  n vss    sg13_lv_nmos w=1.6u   l=0.5u  ng=1
+XPbn3 b3 polp3b n vref   sg13_lv_pmos w=1.6u   l=0.13u ng=1
+
+* polarity: a to n and b to p
+XNan3 a3 poln3  n vss    sg13_lv_nmos w=1.6u   l=0.5u  ng=1
+XPan3 a3 poln3b n vref   sg13_lv_pmos w=1.6u   l=0.13u ng=1
+XNbp3 b3 poln3  p vss    sg13_lv_nmos w=1.6u   l=0.5u  ng=1
+XPbp3 b3 poln3b p vref   sg13_lv_pmos w=1.6u   l=0.13u ng=1
+
+* units
+XC3_0 a3 b3 cap_cmim w=2u l=2u
+XC3_1 a3 b3 cap_cmim w=2u l=2u
+XC3_2 a3 b3 cap_cmim w=2u l=2u
+XC3_3 a3 b3 cap_cmim w=2u l=2u
+XC3_4 a3 b3 cap_cmim w=2u l=2u
+XC3_5 a3 b3 cap_cmim w=2u l=2u
+XC3_6 a3 b3 cap_cmim w=2u l=2u
+XC3_7 a3 b3 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa3  a3 vss cparasitic c=0.70f
+Xwb3  b3 vss cparasitic c=1.50f
+
+* ------------------------------------------------------------------------------
+* bit 2, 4 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa2  a2 preb vref vref  sg13_lv_pmos w=0.6u   l=0.13u ng=1
+XMb2  b2 pre vss vss     sg13_lv_nmos w=0.6u   l=0.13u ng=1
+
+* polarity: a to p and b to n
+XNap2 a2 polp2  p vss    sg13_lv_nmos w=0.8u   l=0.5u  ng=1
+XPap2 a2 polp2b p vref   sg13_lv_pmos w=0.8u   l=0.13u ng=1
+XNbn2 b2 polp2  n vss    sg13_lv_nmos w=0.8u   l=0.5u  ng=1
+XPbn2 b2 polp2b n vref   sg13_lv_pmos w=0.8u   l=0.13u ng=1
+
+* polarity: a to n and b to p
+XNan2 a2 poln2  n vss    sg13_lv_nmos w=0.8u   l=0.5u  ng=1
+XPan2 a2 poln2b n vref   sg13_lv_pmos w=0.8u   l=0.13u ng=1
+XNbp2 b2 poln2  p vss    sg13_lv_nmos w=0.8u   l=0.5u  ng=1
+XPbp2 b2 poln2b p vref   sg13_lv_pmos w=0.8u   l=0.13u ng=1
+
+* units
+XC2_0 a2 b2 cap_cmim w=2u l=2u
+XC2_1 a2 b2 cap_cmim w=2u l=2u
+XC2_2 a2 b2 cap_cmim w=2u l=2u
+XC2_3 a2 b2 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa2  a2 vss cparasitic c=0.50f
+Xwb2  b2 vss cparasitic c=0.90f
+
+* ------------------------------------------------------------------------------
+* bit 1, 2 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa1  a1 preb vref vref  sg13_lv_pmos w=0.3u   l=0.13u ng=1
+XMb1  b1 pre vss vss     sg13_lv_nmos w=0.3u   l=0.13u ng=1
+
+* polarity: a to p and b to n
+XNap1 a1 polp1  p vss    sg13_lv_nmos w=0.4u   l=0.5u  ng=1
+XPap1 a1 polp1b p vref   sg13_lv_pmos w=0.4u   l=0.13u ng=1
+XNbn1 b1 polp1  n vss    sg13_lv_nmos w=0.4u   l=0.5u  ng=1
+XPbn1 b1 polp1b n vref   sg13_lv_pmos w=0.4u   l=0.13u ng=1
+
+* polarity: a to n and b to p
+XNan1 a1 poln1  n vss    sg13_lv_nmos w=0.4u   l=0.5u  ng=1
+XPan1 a1 poln1b n vref   sg13_lv_pmos w=0.4u   l=0.13u ng=1
+XNbp1 b1 poln1  p vss    sg13_lv_nmos w=0.4u   l=0.5u  ng=1
+XPbp1 b1 poln1b p vref   sg13_lv_pmos w=0.4u   l=0.13u ng=1
+
+* units
+XC1_0 a1 b1 cap_cmim w=2u l=2u
+XC1_1 a1 b1 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa1  a1 vss cparasitic c=0.40f
+Xwb1  b1 vss cparasitic c=0.60f
+
+* ------------------------------------------------------------------------------
+* bit 0, 1 Cu
+* ------------------------------------------------------------------------------
+
+* precharge
+XMa0  a0 preb vref vref  sg13_lv_pmos w=0.15u  l=0.13u ng=1
+XMb0  b0 pre vss vss     sg13_lv_nmos w=0.15u  l=0.13u ng=1
+
+* polarity: a to p and b to n
+XNap0 a0 polp0  p vss    sg13_lv_nmos w=0.2u   l=0.5u  ng=1
+XPap0 a0 polp0b p vref   sg13_lv_pmos w=0.2u   l=0.13u ng=1
+XNbn0 b0 polp0  n vss    sg13_lv_nmos w=0.2u   l=0.5u  ng=1
+XPbn0 b0 polp0b n vref   sg13_lv_pmos w=0.2u   l=0.13u ng=1
+
+* polarity: a to n and b to p
+XNan0 a0 poln0  n vss    sg13_lv_nmos w=0.2u   l=0.5u  ng=1
+XPan0 a0 poln0b n vref   sg13_lv_pmos w=0.2u   l=0.13u ng=1
+XNbp0 b0 poln0  p vss    sg13_lv_nmos w=0.2u   l=0.5u  ng=1
+XPbp0 b0 poln0b p vref   sg13_lv_pmos w=0.2u   l=0.13u ng=1
+
+* units
+XC0_0 a0 b0 cap_cmim w=2u l=2u
+
+* plate loads: 0.05 fF (top) and 0.15 fF (bottom) a unit, 0.3 fF of wire
+Xwa0  a0 vss cparasitic c=0.35f
+Xwb0  b0 vss cparasitic c=0.45f
+
+* ------------------------------------------------------------------------------
+* dummy unit of the 16 x 16 grid
+* ------------------------------------------------------------------------------
+
+XCdum vss vss cap_cmim w=2u l=2u
+
+* ------------------------------------------------------------------------------
+* sampling capacitors
+* ------------------------------------------------------------------------------
+
+* 40 units of 8 x 8 um (15.39 Cu each) and 35 trim units of 2 x 2 um a side,
+* 650.6 Cu. The trim count sets the full scale at typical: 24 units gave a
+* ratio of 1.6247 in dc8, and each unit moves it by about 0.14 %.
+
+XCsp0 p vss cap_cmim w=8u l=8u
+XCsp1 p vss cap_cmim w=8u l=8u
+XCsp2 p vss cap_cmim w=8u l=8u
+XCsp3 p vss cap_cmim w=8u l=8u
+XCsp4 p vss cap_cmim w=8u l=8u
+XCsp5 p vss cap_cmim w=8u l=8u
+XCsp6 p vss cap_cmim w=8u l=8u
+XCsp7 p vss cap_cmim w=8u l=8u
+XCsp8 p vss cap_cmim w=8u l=8u
+XCsp9 p vss cap_cmim w=8u l=8u
+XCsp10 p vss cap_cmim w=8u l=8u
+XCsp11 p vss cap_cmim w=8u l=8u
+XCsp12 p vss cap_cmim w=8u l=8u
+XCsp13 p vss cap_cmim w=8u l=8u
+XCsp14 p vss cap_cmim w=8u l=8u
+XCsp15 p vss cap_cmim w=8u l=8u
+XCsp16 p vss cap_cmim w=8u l=8u
+XCsp17 p vss cap_cmim w=8u l=8u
+XCsp18 p vss cap_cmim w=8u l=8u
+XCsp19 p vss cap_cmim w=8u l=8u
+XCsp20 p vss cap_cmim w=8u l=8u
+XCsp21 p vss cap_cmim w=8u l=8u
+XCsp22 p vss cap_cmim w=8u l=8u
+XCsp23 p vss cap_cmim w=8u l=8u
+XCsp24 p vss cap_cmim w=8u l=8u
+XCsp25 p vss cap_cmim w=8u l=8u
+XCsp26 p vss cap_cmim w=8u l=8u
+XCsp27 p vss cap_cmim w=8u l=8u
+XCsp28 p vss cap_cmim w=8u l=8u
+XCsp29 p vss cap_cmim w=8u l=8u
+XCsp30 p vss cap_cmim w=8u l=8u
+XCsp31 p vss cap_cmim w=8u l=8u
+XCsp32 p vss cap_cmim w=8u l=8u
+XCsp33 p vss cap_cmim w=8u l=8u
+XCsp34 p vss cap_cmim w=8u l=8u
+XCsp35 p vss cap_cmim w=8u l=8u
+XCsp36 p vss cap_cmim w=8u l=8u
+XCsp37 p vss cap_cmim w=8u l=8u
+XCsp38 p vss cap_cmim w=8u l=8u
+XCsp39 p vss cap_cmim w=8u l=8u
+XCtp0 p vss cap_cmim w=2u l=2u
+XCtp1 p vss cap_cmim w=2u l=2u
+XCtp2 p vss cap_cmim w=2u l=2u
+XCtp3 p vss cap_cmim w=2u l=2u
+XCtp4 p vss cap_cmim w=2u l=2u
+XCtp5 p vss cap_cmim w=2u l=2u
+XCtp6 p vss cap_cmim w=2u l=2u
+XCtp7 p vss cap_cmim w=2u l=2u
+XCtp8 p vss cap_cmim w=2u l=2u
+XCtp9 p vss cap_cmim w=2u l=2u
+XCtp10 p vss cap_cmim w=2u l=2u
+XCtp11 p vss cap_cmim w=2u l=2u
+XCtp12 p vss cap_cmim w=2u l=2u
+XCtp13 p vss cap_cmim w=2u l=2u
+XCtp14 p vss cap_cmim w=2u l=2u
+XCtp15 p vss cap_cmim w=2u l=2u
+XCtp16 p vss cap_cmim w=2u l=2u
+XCtp17 p vss cap_cmim w=2u l=2u
+XCtp18 p vss cap_cmim w=2u l=2u
+XCtp19 p vss cap_cmim w=2u l=2u
+XCtp20 p vss cap_cmim w=2u l=2u
+XCtp21 p vss cap_cmim w=2u l=2u
+XCtp22 p vss cap_cmim w=2u l=2u
+XCtp23 p vss cap_cmim w=2u l=2u
+XCtp24 p vss cap_cmim w=2u l=2u
+XCtp25 p vss cap_cmim w=2u l=2u
+XCtp26 p vss cap_cmim w=2u l=2u
+XCtp27 p vss cap_cmim w=2u l=2u
+XCtp28 p vss cap_cmim w=2u l=2u
+XCtp29 p vss cap_cmim w=2u l=2u
+XCtp30 p vss cap_cmim w=2u l=2u
+XCtp31 p vss cap_cmim w=2u l=2u
+XCtp32 p vss cap_cmim w=2u l=2u
+XCtp33 p vss cap_cmim w=2u l=2u
+XCtp34 p vss cap_cmim w=2u l=2u
+
+XCsn0 n vss cap_cmim w=8u l=8u
+XCsn1 n vss cap_cmim w=8u l=8u
+XCsn2 n vss cap_cmim w=8u l=8u
+XCsn3 n vss cap_cmim w=8u l=8u
+XCsn4 n vss cap_cmim w=8u l=8u
+XCsn5 n vss cap_cmim w=8u l=8u
+XCsn6 n vss cap_cmim w=8u l=8u
+XCsn7 n vss cap_cmim w=8u l=8u
+XCsn8 n vss cap_cmim w=8u l=8u
+XCsn9 n vss cap_cmim w=8u l=8u
+XCsn10 n vss cap_cmim w=8u l=8u
+XCsn11 n vss cap_cmim w=8u l=8u
+XCsn12 n vss cap_cmim w=8u l=8u
+XCsn13 n vss cap_cmim w=8u l=8u
+XCsn14 n vss cap_cmim w=8u l=8u
+XCsn15 n vss cap_cmim w=8u l=8u
+XCsn16 n vss cap_cmim w=8u l=8u
+XCsn17 n vss cap_cmim w=8u l=8u
+XCsn18 n vss cap_cmim w=8u l=8u
+XCsn19 n vss cap_cmim w=8u l=8u
+XCsn20 n vss cap_cmim w=8u l=8u
+XCsn21 n vss cap_cmim w=8u l=8u
+XCsn22 n vss cap_cmim w=8u l=8u
+XCsn23 n vss cap_cmim w=8u l=8u
+XCsn24 n vss cap_cmim w=8u l=8u
+XCsn25 n vss cap_cmim w=8u l=8u
+XCsn26 n vss cap_cmim w=8u l=8u
+XCsn27 n vss cap_cmim w=8u l=8u
+XCsn28 n vss cap_cmim w=8u l=8u
+XCsn29 n vss cap_cmim w=8u l=8u
+XCsn30 n vss cap_cmim w=8u l=8u
+XCsn31 n vss cap_cmim w=8u l=8u
+XCsn32 n vss cap_cmim w=8u l=8u
+XCsn33 n vss cap_cmim w=8u l=8u
+XCsn34 n vss cap_cmim w=8u l=8u
+XCsn35 n vss cap_cmim w=8u l=8u
+XCsn36 n vss cap_cmim w=8u l=8u
+XCsn37 n vss cap_cmim w=8u l=8u
+XCsn38 n vss cap_cmim w=8u l=8u
+XCsn39 n vss cap_cmim w=8u l=8u
+XCtn0 n vss cap_cmim w=2u l=2u
+XCtn1 n vss cap_cmim w=2u l=2u
+XCtn2 n vss cap_cmim w=2u l=2u
+XCtn3 n vss cap_cmim w=2u l=2u
+XCtn4 n vss cap_cmim w=2u l=2u
+XCtn5 n vss cap_cmim w=2u l=2u
+XCtn6 n vss cap_cmim w=2u l=2u
+XCtn7 n vss cap_cmim w=2u l=2u
+XCtn8 n vss cap_cmim w=2u l=2u
+XCtn9 n vss cap_cmim w=2u l=2u
+XCtn10 n vss cap_cmim w=2u l=2u
+XCtn11 n vss cap_cmim w=2u l=2u
+XCtn12 n vss cap_cmim w=2u l=2u
+XCtn13 n vss cap_cmim w=2u l=2u
+XCtn14 n vss cap_cmim w=2u l=2u
+XCtn15 n vss cap_cmim w=2u l=2u
+XCtn16 n vss cap_cmim w=2u l=2u
+XCtn17 n vss cap_cmim w=2u l=2u
+XCtn18 n vss cap_cmim w=2u l=2u
+XCtn19 n vss cap_cmim w=2u l=2u
+XCtn20 n vss cap_cmim w=2u l=2u
+XCtn21 n vss cap_cmim w=2u l=2u
+XCtn22 n vss cap_cmim w=2u l=2u
+XCtn23 n vss cap_cmim w=2u l=2u
+XCtn24 n vss cap_cmim w=2u l=2u
+XCtn25 n vss cap_cmim w=2u l=2u
+XCtn26 n vss cap_cmim w=2u l=2u
+XCtn27 n vss cap_cmim w=2u l=2u
+XCtn28 n vss cap_cmim w=2u l=2u
+XCtn29 n vss cap_cmim w=2u l=2u
+XCtn30 n vss cap_cmim w=2u l=2u
+XCtn31 n vss cap_cmim w=2u l=2u
+XCtn32 n vss cap_cmim w=2u l=2u
+XCtn33 n vss cap_cmim w=2u l=2u
+XCtn34 n vss cap_cmim w=2u l=2u
+
+* top-plate wire, switch rows and grid, each side
+Xwp   p vss cparasitic c=20f
+Xwn   n vss cparasitic c=20f
+
+.ends cdac

@@ -1,0 +1,131 @@
+.. ----------------------------------------------------------------------------
+.. design_review.rst     review cases of the converter and their cover
+.. ----------------------------------------------------------------------------
+
+=========================
+siachargeshare: review
+=========================
+
+1 Review cases
+==============
+
+The plan was reviewed before design by reading it against the specification,
+with hand calculations and small behavioural SAR models and no circuit
+simulation. A second reading of the plan added case 10. The table below gives
+each case that held, its severity, the fix taken and the run that covers it.
+A cover marked *not built yet* is on the pending list of the sign-off
+configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - Comparator offset Vos moves the MSB threshold by Vos/0.93 and the LSB
+       thresholds by Vos/0.53, so mid-scale DNL is 255 Vos / VREF. A
+       2 x 0.13 um pair (about 11 mV sigma) gives missing codes and SNDR
+       below 47 dB.
+     - misses sndr and the DNL stretch row
+     - Input pair of 12 x 2.5 um a device (30 um2, about 1 mV sigma). No
+       trim, as the specification allows none.
+     - Model rows sndr and dnl_stretch with three mismatch samples, and a
+       model test of 0.26 LSB of DNL per mV of offset (*not built yet*).
+   * - 2
+     - At ss, 1.08 V, -20 C a 0.13 um NMOS polarity switch is off at the
+       0.6 V common mode and the PMOS sits at threshold, so bit 7 settles
+       with a 2.5 ns time constant and is decided wrongly.
+     - blocks the slow corner
+     - Transmission gates with NMOS of L 0.5 um, sized from the switch
+       table at slow (22.6 kohm worst for 1 + 1 um over 0.45 to 0.75 V):
+       0.2 um x 2^k each side, bit 7 about 0.9 kohm.
+     - ``make tables`` (tables/switch_ron.csv); rows function and linearity
+       at slow (sine, dc8); model row sndr (*not built yet*).
+   * - 3
+     - Fixed wire capacitance of 2.3 to 3.9 fF on each plate net adds the
+       same weight to every bit, about -3 R / Cu of mid-scale DNL.
+     - misses sndr and the DNL stretch row
+     - At most 0.3 fF of fixed wire load a plate net; the schematic carries
+       exactly 0.3 fF plus a part that scales with the bit.
+     - Extracted cdac in the model, and the plate-net capacitances listed
+       in the layout notes (*not built yet*).
+   * - 4
+     - Switches drawn per unit give about 2,550 MOS devices in the extracted
+       cdac and a sine run of 24 to 96 minutes.
+     - blocks sign-off in CI
+     - One multi-finger device per switch, 80 MOS devices in cdac.
+     - CPU time of one conversion and of the longest run, recorded in the
+       datasheet for the schematic (the extracted array is *not built yet*).
+   * - 5
+     - An 8 x 8 um unit is 15.39 Cu, not 16, and precharge injection raises
+       the stored reference by 1.7 to 2.4 %, which a capacitance extraction
+       cannot show.
+     - erodes or misses full_scale
+     - Cs trimmed in 2 x 2 um units so that dc8 at typical gives the design
+       ratio 1.60. Binary-scaled precharge switches make the injection a
+       gain term. The model takes the effective precharge voltage from a
+       one-bit simulation (*not built yet*).
+     - Row full_scale at three corners (dc8); row model_agreement
+       (*not built yet*).
+   * - 6
+     - valid is strobed before the first sampling instant after wake-up
+       with the word from before power-down, and with no reset the outputs
+       are unknown in Icarus.
+     - misses wakeup and logic_reset
+     - en clears every register asynchronously; valid stays low until the
+       first conversion after wake-up is complete.
+     - wakeup bench (two enable cycles, near plus then near minus full
+       scale); row logic_reset (*not built yet*).
+   * - 7
+     - A two-flop synchroniser followed by a whole frame put the sampling
+       instant 116.7 to 133.3 ns after en.
+     - misses the condition of wakeup
+     - Sampling instant 4 cycles after the synchronised edge. The first
+       synchroniser stage takes the falling clock edge, so the instant
+       falls 75 to 91.7 ns after en at any phase; with both stages on the
+       rising edge the worst phase came 0.13 ns past 100 ns once the switch
+       drivers were added.
+     - wakeup bench, en 0.2 ns after a falling clock edge (the latest phase)
+       at every corner; it prints en_to_sample_ns.
+   * - 8
+     - Raising pre on the edge that drops the polarity controls connects
+       VREF to VSS through the array, about 0.25 mA, and leaves P and N
+       near the rails.
+     - erodes margin
+     - en low opens every switch at once, pre included. The logic keeps
+       8.3 ns between a polarity switch opening and pre closing, and
+       16.7 ns the other way.
+     - powerdown bench (entry mid-conversion, prints iref_peak_ua); sine
+       bench (prints the gaps at the switch gates).
+   * - 9
+     - With both inputs at VSS the NMOS pair never fires and the latch
+       keeps its last decision.
+     - outside the specification
+     - None in the circuit. The datasheet states the 0.55 to 0.65 V input
+       common-mode range and the behaviour outside it.
+     - cm_recovery bench (``make cm-recovery``): a conversion at 0.30 V,
+       then two at 0.60 V that must agree.
+   * - 10
+     - The model's noise terms leave out sampling distortion, and the
+       transistor sine has distortion but no device noise. At slow, -48 dBc
+       of distortion, 1.6 mV of comparator noise and 0.90 mV of
+       quantization noise give 45.8 dB with every row met on its own.
+     - misses sndr unseen
+     - The model applies the sampled P/N error, measured against input
+       level and slope in a near-Nyquist transistor run of bootstrap and
+       cdac at the same corner, before its SNDR record.
+     - Model row sndr (*not built yet*).
+
+2 Held under review
+===================
+
+The charge-sharing algebra and signs, the full scale of 1024 Cu VREF / Cs,
+the 12-cycle frame with nine decisions, the bootstrap overdrive at slow, the
+precharge switches, kT/C noise of 45 uV, the reference charge of 1.7 pC a
+conversion and the common-mode drift of 10 to 20 mV held. Power-down
+leakage at fast and the transmission-gate resistance were left to
+simulation, which the powerdown bench and the switch tables now cover.

@@ -1,0 +1,426 @@
+# ------------------------------------------------------------------------------
+# measure.py     figures from converter waveforms and codes
+# ------------------------------------------------------------------------------
+
+import dataclasses
+import math
+import operator
+import pathlib
+
+import numpy as np
+
+DATA_BITS = tuple(f"v(d{bit})" for bit in range(8, -1, -1))
+
+LOGIC_LOW       = 0.10      # fraction of vdd
+LOGIC_HIGH      = 0.90      # fraction of vdd
+MIN_FFT_POINTS  = 16
+
+
+class MeasureError(Exception):
+    """Input that no figure can honestly be measured from."""
+
+
+# ------------------------------------------------------------------------------
+# Argument checks
+# ------------------------------------------------------------------------------
+
+def _finite_array(values, name):
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} are not numbers") from None
+    if array.ndim != 1:
+        raise MeasureError(f"{name} must be a one-dimensional sequence, got shape {array.shape}")
+    bad = np.flatnonzero(~np.isfinite(array))
+    if bad.size:
+        raise MeasureError(f"{name}[{bad[0]}] is not finite ({array[bad[0]]})")
+    return array
+
+
+def _finite_scalar(value, name):
+    try:
+        number = float(value)
+    except (TypeError, ValueError):
+        raise MeasureError(f"{name} is not a number ({value!r})") from None
+    if not math.isfinite(number):
+        raise MeasureError(f"{name} is not finite ({number})")
+    return number
+
+
+def _positive(value, name):
+    number = _finite_scalar(value, name)
+    if number <= 0:
+        raise MeasureError(f"{name} must be positive, got {number:g}")
+    return number
+
+
+def _integer(value, name):
+    try:
+        return operator.index(value)
+    except TypeError:
+        raise MeasureError(f"{name} must be an integer, got {value!r}") from None
+
+
+def _names(names, role):
+    if isinstance(names, str):
+        names = (names,)
+    names = tuple(names)
+    if not names:
+        raise MeasureError(f"no {role} signals given")
+    return names
+
+
+# ------------------------------------------------------------------------------
+# Waveform files
+# ------------------------------------------------------------------------------
+
+def _is_number(text):
+    try:
+        float(text)
+    except ValueError:
+        return False
+    return True
+
+
+def read_wrdata(path, scale="time"):
+    """Read an ngspice wrdata file written with wr_singlescale and wr_vecnames.
+
+    Returns a dict of column name to numpy array. The scale column must be
+    present and strictly increasing.
+    """
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except FileNotFoundError:
+        raise MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    except UnicodeDecodeError:
+        raise MeasureError(f"{path}: not a text file") from None
+
+    lines = [(number, line.split())
+             for number, line in enumerate(text.splitlines(), start=1) if line.strip()]
+    if not lines:
+        raise MeasureError(f"{path}: file is empty")
+
+    # header
+    header_line, names = lines[0]
+    if any(_is_number(name) for name in names):
+        raise MeasureError(f"{path}:{header_line}: missing header, the first line holds numbers "
+                           "instead of column names (set wr_vecnames before wrdata)")
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if repeated:
+        raise MeasureError(f"{path}:{header_line}: column names repeated: {', '.join(repeated)}")
+    if scale not in names:
+        raise MeasureError(f"{path}:{header_line}: no '{scale}' column in the header")
+    if len(lines) == 1:
+        raise MeasureError(f"{path}: header only, no data rows")
+
+    # rows
+    rows = []
+    for number, fields in lines[1:]:
+        if len(fields) != len(names):
+            raise MeasureError(f"{path}:{number}: row has {len(fields)} fields, "
+                               f"the header has {len(names)}")
+        try:
+            rows.append([float(field) for field in fields])
+        except ValueError:
+            column = next(index for index, field in enumerate(fields) if not _is_number(field))
+            raise MeasureError(f"{path}:{number}: field '{fields[column]}' in column "
+                               f"{names[column]} is not a number") from None
+    table = np.array(rows)
+    line_numbers = [number for number, _ in lines[1:]]
+
+    bad = np.argwhere(~np.isfinite(table))
+    if bad.size:
+        row, column = bad[0]
+        raise MeasureError(f"{path}:{line_numbers[row]}: value {table[row, column]} in column "
+                           f"{names[column]} is not finite")
+
+    steps = np.diff(table[:, names.index(scale)])
+    backward = np.flatnonzero(steps <= 0)
+    if backward.size:
+        raise MeasureError(f"{path}:{line_numbers[backward[0] + 1]}: {scale} is not strictly "
+                           "increasing")
+
+    return {name: table[:, index].copy() for index, name in enumerate(names)}
+
+
+# ------------------------------------------------------------------------------
+# Crossings
+# ------------------------------------------------------------------------------
+
+def _columns(record, names):
+    try:
+        missing = [name for name in names if name not in record]
+    except TypeError:
+        raise MeasureError("record must be a mapping of column name to values") from None
+    if missing:
+        raise MeasureError(f"record has no column {', '.join(missing)}")
+
+    columns = [_finite_array(record[name], f"column {name}") for name in names]
+    lengths = {column.size for column in columns}
+    if len(lengths) != 1:
+        raise MeasureError(f"columns {', '.join(names)} differ in length")
+    if columns[0].size < 2:
+        raise MeasureError("record has fewer than two time points")
+    if np.any(np.diff(columns[0]) <= 0):
+        raise MeasureError(f"{names[0]} is not strictly increasing")
+    return columns
+
+
+def _crossings(time, values, threshold, rising):
+    high = values >= threshold
+    if rising:
+        index = np.flatnonzero(~high[:-1] & high[1:])
+    else:
+        index = np.flatnonzero(high[:-1] & ~high[1:])
+    before, after = values[index], values[index + 1]
+    fraction = (threshold - before) / (after - before)
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def _last_edge(edges, times):
+    padded = np.concatenate(([-np.inf], edges))
+    return padded[np.searchsorted(edges, times, side="right")]
+
+
+# ------------------------------------------------------------------------------
+# Output codes
+# ------------------------------------------------------------------------------
+
+def extract_codes(record, vdd, strobe="v(valid)", bits=DATA_BITS):
+    """Codes read at the middle of every strobe pulse, bits given MSB first.
+
+    Returns (times, codes): the rising crossing of the strobe through vdd/2
+    and the code read there. A final pulse cut off by the end of the record
+    is dropped, since its middle is unknown. Every other pulse must fall.
+    """
+    vdd = _positive(vdd, "vdd")
+    bits = _names(bits, "bit")
+    time, strobe_wave, *bit_waves = _columns(record, ("time", strobe, *bits))
+    threshold = vdd / 2
+
+    rises = _crossings(time, strobe_wave, threshold, rising=True)
+    if rises.size == 0:
+        raise MeasureError(f"strobe {strobe} never rises through {threshold:g} V")
+    falls = _crossings(time, strobe_wave, threshold, rising=False)
+    next_fall = np.searchsorted(falls, rises, side="right")
+    complete = next_fall < falls.size
+    if not complete.any():
+        raise MeasureError(f"strobe {strobe} rises at {rises[0]:.6g} s and never falls "
+                           "before the record ends")
+    rises = rises[complete]
+    middle = (rises + falls[next_fall[complete]]) / 2
+
+    # read bits
+    codes = np.zeros(rises.size, dtype=np.int64)
+    for name, wave in zip(bits, bit_waves):
+        level = np.interp(middle, time, wave)
+        unclear = np.flatnonzero((level > LOGIC_LOW * vdd) & (level < LOGIC_HIGH * vdd))
+        if unclear.size:
+            first = unclear[0]
+            raise MeasureError(f"bit {name} is at {level[first]:.4g} V at {middle[first]:.6g} s, "
+                               f"not a logic level (between {LOGIC_LOW:.0%} and "
+                               f"{LOGIC_HIGH:.0%} of vdd)")
+        codes = 2 * codes + (level >= threshold)
+    return rises, codes
+
+
+# ------------------------------------------------------------------------------
+# Spectrum
+# ------------------------------------------------------------------------------
+
+def coherent_bin(n_points, f_sample, f_target):
+    """Odd FFT bin, mutually prime with n_points, nearest to f_target.
+
+    Returns (bin, input frequency in the unit of f_sample). A tie goes to
+    the lower bin.
+    """
+    n_points = _integer(n_points, "n_points")
+    if n_points < MIN_FFT_POINTS:
+        raise MeasureError(f"a coherent record needs at least {MIN_FFT_POINTS} points, "
+                           f"got {n_points}")
+    f_sample = _positive(f_sample, "f_sample")
+    f_target = _positive(f_target, "f_target")
+    if f_target >= f_sample / 2:
+        raise MeasureError(f"f_target {f_target:g} is not below half of f_sample {f_sample:g}")
+
+    candidates = np.array([k for k in range(1, (n_points - 1) // 2 + 1, 2)
+                           if math.gcd(k, n_points) == 1])
+    target = f_target * n_points / f_sample
+    best = int(candidates[np.argmin(np.abs(candidates - target))])
+    return best, f_sample * best / n_points
+
+
+def sndr_db(codes, signal_bin=None):
+    """SNDR in dB of a coherent record, no window.
+
+    The signal is one bin (signal_bin, or the largest bin above DC up to
+    N/2). Noise and distortion are every other bin above DC up to N/2.
+    """
+    samples = _finite_array(codes, "codes")
+    count = samples.size
+    if count < MIN_FFT_POINTS:
+        raise MeasureError(f"sndr needs at least {MIN_FFT_POINTS} points, got {count}")
+    if np.ptp(samples) == 0:
+        raise MeasureError("record is constant, there is no signal")
+
+    # one-sided power
+    power = np.abs(np.fft.rfft(samples)) ** 2
+    weight = np.full(power.size, 2.0)
+    weight[0] = 1.0
+    if count % 2 == 0:
+        weight[-1] = 1.0
+    power *= weight
+
+    # signal bin
+    top = count // 2
+    if signal_bin is None:
+        signal_bin = 1 + int(np.argmax(power[1:]))
+    else:
+        signal_bin = _integer(signal_bin, "signal_bin")
+        if not 1 <= signal_bin <= top:
+            raise MeasureError(f"signal_bin {signal_bin} is outside 1 to {top} (N/2)")
+
+    signal = power[signal_bin]
+    others = np.ones(power.size, dtype=bool)
+    others[[0, signal_bin]] = False
+    noise = power[others].sum()
+    if signal <= 0:
+        raise MeasureError(f"bin {signal_bin} holds no signal")
+    if noise <= 0:
+        raise MeasureError("no noise or distortion in the record, SNDR is unbounded")
+    return float(10 * np.log10(signal / noise))
+
+
+# ------------------------------------------------------------------------------
+# Static linearity
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class EndpointFit:
+    endpoint_error_lsb:         float       # largest |deviation|
+    endpoint_error_signed_lsb:  float       # the same deviation, sign kept
+    worst_input_v:              float
+    lsb_v:                      float
+    full_scale_v:               float
+    full_scale_ratio:           float
+    full_scale_error_pct:       float
+    deviations_lsb:             tuple       # in order of rising input
+
+
+def endpoint_fit(inputs, codes, vref, design_ratio=1.60, bits=9):
+    """Deviation from the line through the end points, and the full scale.
+
+    inputs are differential volts in any order, each paired with its code.
+    Deviations are in LSB of the endpoint line, so offset is not counted.
+    """
+    inputs = _finite_array(inputs, "inputs")
+    codes = _finite_array(codes, "codes")
+    if inputs.size != codes.size:
+        raise MeasureError(f"{inputs.size} inputs but {codes.size} codes")
+    if inputs.size < 3:
+        raise MeasureError(f"endpoint fit needs at least 3 points, got {inputs.size}")
+    vref = _positive(vref, "vref")
+    design_ratio = _positive(design_ratio, "design_ratio")
+    bits = _integer(bits, "bits")
+    if bits < 1:
+        raise MeasureError(f"bits must be positive, got {bits}")
+
+    order = np.argsort(inputs, kind="stable")
+    inputs, codes = inputs[order], codes[order]
+    span = inputs[-1] - inputs[0]
+    rise = codes[-1] - codes[0]
+    if span == 0:
+        raise MeasureError(f"all inputs are equal ({inputs[0]:g} V)")
+    if rise == 0:
+        raise MeasureError(f"end codes are equal ({codes[0]:g}), the endpoint line has no slope")
+    if rise < 0:
+        raise MeasureError(f"codes run backwards: {codes[0]:g} at the lowest input, "
+                           f"{codes[-1]:g} at the highest")
+
+    # endpoint line
+    slope = rise / span
+    deviations = codes - (codes[0] + slope * (inputs - inputs[0]))
+    worst = int(np.argmax(np.abs(deviations)))
+
+    lsb = span / rise
+    full_scale = 2 ** bits * lsb
+    ratio = full_scale / vref
+    return EndpointFit(
+        endpoint_error_lsb=float(abs(deviations[worst])),
+        endpoint_error_signed_lsb=float(deviations[worst]),
+        worst_input_v=float(inputs[worst]),
+        lsb_v=float(lsb),
+        full_scale_v=float(full_scale),
+        full_scale_ratio=float(ratio),
+        full_scale_error_pct=float(100 * (ratio / design_ratio - 1)),
+        deviations_lsb=tuple(float(value) for value in deviations),
+    )
+
+
+# ------------------------------------------------------------------------------
+# Switch timing
+# ------------------------------------------------------------------------------
+
+def nonoverlap_ns(record, opening, closing, vdd):
+    """Smallest time in ns from a fall of an opening signal to a rise of a closing one.
+
+    Edges are crossings of vdd/2. A closing edge that arrives while an
+    opening signal is still high is an overlap, and gives a negative gap
+    that runs to the fall of that signal (or to the end of the record).
+    """
+    opening = _names(opening, "opening")
+    closing = _names(closing, "closing")
+    shared = sorted(set(opening) & set(closing))
+    if shared:
+        raise MeasureError(f"signals both opening and closing: {', '.join(shared)}")
+    vdd = _positive(vdd, "vdd")
+    time, *waves = _columns(record, ("time", *opening, *closing))
+    open_waves, close_waves = waves[:len(opening)], waves[len(opening):]
+    threshold = vdd / 2
+
+    gaps = []
+    for close_wave in close_waves:
+        closes = _crossings(time, close_wave, threshold, rising=True)
+        for open_wave in open_waves:
+            falls = _crossings(time, open_wave, threshold, rising=False)
+            rises = _crossings(time, open_wave, threshold, rising=True)
+
+            # state of the opening signal at each closing edge
+            last_fall = _last_edge(falls, closes)
+            last_rise = _last_edge(rises, closes)
+            starts_high = open_wave[0] >= threshold
+            high = (last_rise > last_fall) | ((last_rise == last_fall) & starts_high)
+
+            # gap after the last fall
+            low = ~high & np.isfinite(last_fall)
+            gaps.extend(closes[low] - last_fall[low])
+
+            # overlap up to the next fall
+            next_fall = np.searchsorted(falls, closes, side="left")
+            fall_end = np.append(falls, time[-1])[next_fall]
+            gaps.extend(closes[high] - fall_end[high])
+
+    if not gaps:
+        raise MeasureError(f"no fall of {', '.join(opening)} is followed by a rise of "
+                           f"{', '.join(closing)}")
+    return float(min(gaps) * 1e9)
+
+
+# ------------------------------------------------------------------------------
+# Worst values
+# ------------------------------------------------------------------------------
+
+def code_error_lsb(first, steady):
+    """Distance in LSB of a first code after wake-up from the steady code."""
+    return abs(_finite_scalar(first, "first") - _finite_scalar(steady, "steady"))
+
+
+def worst_abs(values):
+    """The value of largest magnitude, sign kept. A tie goes to the first."""
+    array = _finite_array(values, "values")
+    if array.size == 0:
+        raise MeasureError("no values to pick the worst from")
+    return float(array[np.argmax(np.abs(array))])
