@@ -13,9 +13,13 @@ Vdd   vdd 0 {vdd}
 Vss   vss 0 0
 
 * reference: bench source, 10 ohm, 10 nF at the pin
+* The capacitor carries its 0.1 ohm of series resistance. Without it the
+* pin node was a bare 10 nF, whose current Newton could not settle to
+* abstol at picosecond steps, and long runs stopped with timestep too small.
 Vref  vref_s 0 {vref}
 Rref  vref_s vref_pin 10
-Cref  vref_pin vss 10n
+Resr  vref_pin vref_c 0.1
+Cref  vref_c vss 10n
 Viref vref_pin vref 0
 
 * clock and enable, 50 ohm sources
@@ -44,4 +48,4 @@ Cval  valid vss 5f
 * The transient starts from uic with the reference pin charged and the
 * comparator latch set, because the operating point of the powered-down
 * converter, with P, N and every plate floating, does not converge.
-.ic v(vref_pin)={vref} v(vref)={vref} v(xadc.decision)=0 v(xadc.xcore.decision_b)={vdd}
+.ic v(vref_pin)={vref} v(vref_c)={vref} v(vref)={vref} v(xadc.decision)=0 v(xadc.xcore.decision_b)={vdd}

@@ -9,7 +9,7 @@ sine -- SNDR of a near-Nyquist coherent sine, 32 conversions
 .param fin   = {15 / 32 * fclk / 12}
 .param amp   = {0.8 * 10 ** (-1 / 20)}
 .param ten   = 20n
-.param tstop = {ten + (nconv + 2) * 200n}
+.param tstop = {ten + 100n + nconv * 200n + 20n}
 
 .include $ROOT/benches/fixture.spice
 

@@ -14,8 +14,9 @@
 
 * Each channel: a small input inverter (light load on the logic), the true
 * output two stages from the input and the complement three. The complement
-* lags by one small inverter, about 50 ps at slow, far inside the 2 ns gaps
-* that the logic leaves between opening one switch and closing another.
+* lags by one small inverter, below the 133 ps of an FO4 stage at slow
+* (tables/inverter_fo4.csv), far inside the 2 ns gaps that the logic leaves
+* between opening one switch and closing another.
 *
 * Output stages follow the load. A polarity line of bit k carries two TG
 * NMOS gates of 0.2 um x 2^k at L 0.5 um (bit 7: about 0.4 pF) and its

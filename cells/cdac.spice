@@ -17,10 +17,12 @@
 * Switch widths scale with the bit from bit 0, so the time constant and the
 * junction and injected charge per unit are the same for every bit:
 *   polarity gates   NMOS 0.2 um x 2^k at L 0.5 um, PMOS 0.2 um x 2^k at L 0.13 um
-*                    bit 7 about 0.9 kohm at ss, 1.08 V, -20 C, 0.6 V, so the
-*                    sharing time constant stays below 1 ns
+*                    tables/switch_ron.csv gives 22.6 kohm at worst over 0.45
+*                    to 0.75 V for 1 + 1 um at slow, so bit 7 is about
+*                    0.9 kohm and the sharing time constant stays below 1 ns
 *   precharge        PMOS and NMOS 0.15 um x 2^k at L 0.13 um, the smallest
-*                    width at bit 0
+*                    width at bit 0. Bit 7 is 19.2 um, 150 ohm (PMOS at 1.0 V,
+*                    2.9 kohm um) and 45 ohm (NMOS at 0 V, 860 ohm um) at slow
 * TG NMOS uses L 0.5 um because the kit's threshold falls with L; at slow a
 * 0.13 um NMOS is off with its source at the 0.6 V common mode.
 

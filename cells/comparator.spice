@@ -9,8 +9,9 @@
 XMt   tail clk vss vss   sg13_lv_nmos w=8u    l=0.13u ng=4
 
 * input pair
-* 2.5 x 12 um a device: 30 um2 for about 1 mV offset sigma, and the long L
-* drops the threshold so the pair still conducts at 0.52 V common mode, slow
+* 2.5 x 12 um a device: 30 um2 for about 1 mV offset sigma. The long L
+* drops the threshold from 0.52 V to about 0.30 V at slow (tables/gm_id.csv),
+* so the pair still conducts at 0.52 V common mode with gm/ID near 12
 XM1   xn inp tail vss    sg13_lv_nmos w=12u   l=2.5u  ng=4
 XM2   xp inn tail vss    sg13_lv_nmos w=12u   l=2.5u  ng=4
 
@@ -21,10 +22,18 @@ XM5   son sop vdd vdd    sg13_lv_pmos w=2u    l=0.13u ng=2
 XM6   sop son vdd vdd    sg13_lv_pmos w=2u    l=0.13u ng=2
 
 * reset to vdd while clk is low
-XMr1  son clk vdd vdd    sg13_lv_pmos w=1u    l=0.13u
-XMr2  sop clk vdd vdd    sg13_lv_pmos w=1u    l=0.13u
-XMr3  xn  clk vdd vdd    sg13_lv_pmos w=1u    l=0.13u
-XMr4  xp  clk vdd vdd    sg13_lv_pmos w=1u    l=0.13u
+* xn and xp are released about 0.1 ns after the tail turns on. The pair's
+* channel (30 um2 a device) then draws its charge through the reset
+* switches; released with the tail, it drew it from the floating drains
+* and pumped xn and xp to 1.8 V at slow, past the nwell junctions.
+XMd1n clkd1 clk   vss vss sg13_lv_nmos w=0.3u l=0.13u
+XMd1p clkd1 clk   vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+XMd2n clkd  clkd1 vss vss sg13_lv_nmos w=0.5u l=0.13u
+XMd2p clkd  clkd1 vdd vdd sg13_lv_pmos w=1u   l=0.13u
+XMr1  son clk  vdd vdd   sg13_lv_pmos w=1u    l=0.13u
+XMr2  sop clk  vdd vdd   sg13_lv_pmos w=1u    l=0.13u
+XMr3  xn  clkd vdd vdd   sg13_lv_pmos w=1u    l=0.13u
+XMr4  xp  clkd vdd vdd   sg13_lv_pmos w=1u    l=0.13u
 
 * output buffers
 * equal loads on son and sop whatever the latch holds, so the latch state

@@ -30,15 +30,22 @@ transient operating point. The benches therefore start with ``uic``, the
 reference pin charged to VREF and the comparator latch set, and leave 20 ns
 of power-down before en rises.
 
-3 Run time of the whole converter
-=================================
+3 Run time and accuracy of the whole converter
+==============================================
 
 The first sine run took 37 s of CPU a frame at typical with ``reltol=1e-4``
-and a 0.2 ns print step, so 34 frames would have taken 21 minutes. With
-``reltol=1e-3`` and a 1 ns print step the same run took 16 s a frame with
-four runs sharing the machine, and the five codes of a short sine were the
-same in all four settings tried (scratch runs, typical, schematic). The
-benches use ``method=gear reltol=1e-3``.
+and a 0.2 ns print step, so 34 frames would have taken 21 minutes. A
+``reltol`` of 1e-3 with a 1 ns print step took 16 s a frame, and the five
+codes of a short sine at typical agreed with ``reltol=1e-4``. At slow the
+same setting was not accurate enough: six of the first ten codes of the sine
+moved by one or two codes against ``reltol=1e-4`` and ``3e-4``, which agreed
+with each other, and the sine read 46.7 dB. ngspice also cuts ``trtol`` to 1
+once XSPICE devices are present, which forces short steps. Five settings
+were run on the first ten conversions at slow (scratch runs, schematic):
+``reltol`` 1e-4, 3e-4 and 2e-4, the last two with ``xtrtol`` 3 and 7, all gave
+the same ten codes. ``reltol=2e-4`` with ``xtrtol=7`` was the fastest of
+them, 20 s a frame with three runs sharing the machine, and the benches use
+it. ``xtrtol=7`` with ``reltol=1e-3`` had moved codes by up to 36 at typical.
 
 4 First sampling instant after 100 ns
 =====================================
@@ -50,3 +57,19 @@ driver and bootstrap delays. The first synchroniser stage now takes the
 falling edge, which moves the latest instant to 91.7 ns plus those delays,
 and the wakeup bench raises en just after a falling edge, now the latest
 phase.
+
+5 Integration nodes pumped above the supply
+===========================================
+
+The slow sine first stopped with "timestep too small" about 1 ns after a
+comparator clock edge. The resolve bench showed why the comparator was
+hard to simulate: when clk rose, xn and xp jumped from 1.08 V to 1.84 V at
+slow. The input pair (30 um2 a device) turns on from off at each
+evaluation, and part of its channel charge came from the drains, which the
+reset switches had just let float. The drains went past the nwell junctions
+of the reset switches. The reset switches on xn and xp now open about 0.1 ns
+after the tail turns on, through two small inverters, so the channel charge
+comes through them from vdd. The peak fell to 1.32 V, the injection and
+feedthrough of the reset switches themselves, and the delay at slow to
+1.33 ns. A later slow run still stopped the same way until the tolerances
+of entry 3 were set, with ``reltol=1e-3`` at that time.
