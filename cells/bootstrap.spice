@@ -27,7 +27,8 @@ XMo2n bgate trackd2 vss vss    sg13_lv_nmos w=0.5u l=0.13u
 XMs   vin gate vout vss     sg13_lv_nmos w=24u  l=0.13u ng=12
 
 * boost capacitor
-* 12 x 12 um, about 0.22 pF: ten times the gate and plate parasitics
+* 12 x 12 um, about 0.22 pF against some 60 fF on gate, top and bot, so the
+* gate sits about 0.84 V above vin at slow
 XCb   top bot cap_cmim w=12u l=12u
 
 * hold: bot to vss, top to vdd, gate to vss
@@ -39,7 +40,10 @@ XMg2  gmid trackb vss vss   sg13_lv_nmos w=4u   l=0.13u ng=2
 
 * track: bot to vin, top to gate
 * gctl follows bot through XMk, so the top switch XMp keeps its gate drive;
-* XMx holds gctl at top in hold, and loses to XMk at the start of track
+* XMx holds gctl at top in hold, and loses to XMk at the start of track.
+* XMk passes bot only up to about vdd - 0.5 V, so XMp sees up to about
+* 1.5 V from gate to source near the top of the input range. Oxide stress
+* of the boosted nodes is not checked by any bench here.
 XMin  bot gate vin vss      sg13_lv_nmos w=4u   l=0.13u ng=2
 XMp   gate gctl top top     sg13_lv_pmos w=4u   l=0.13u ng=2
 XMx   gctl gate top top     sg13_lv_pmos w=0.3u l=0.13u
