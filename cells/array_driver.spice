@@ -13,10 +13,11 @@
 + vdd vss
 
 * Each channel: a small input inverter (light load on the logic), the true
-* output two stages from the input and the complement three. The complement
-* lags by one small inverter, below the 133 ps of an FO4 stage at slow
-* (tables/inverter_fo4.csv), far inside the 2 ns gaps that the logic leaves
-* between opening one switch and closing another.
+* output stage, and the complement stage driven by the true output. The
+* complement lags by one stage behind the true edge, about 0.3 ns at slow on
+* bit 7 (an FO4 stage is 133 ps there, tables/inverter_fo4.csv), far inside
+* the 2 ns gaps that the logic leaves between opening one switch and closing
+* another.
 *
 * Output stages follow the load. A polarity line of bit k carries two TG
 * NMOS gates of 0.2 um x 2^k at L 0.5 um (bit 7: about 0.4 pF) and its
@@ -27,171 +28,137 @@
 * precharge
 XNprex    pre_x    pre_in   vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPprex    pre_x    pre_in   vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNprey    pre_y    pre_x    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPprey    pre_y    pre_x    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpret    pre      pre_x    vss vss sg13_lv_nmos w=1u    l=0.13u
 XPpret    pre      pre_x    vdd vdd sg13_lv_pmos w=2u    l=0.13u
-XNprec    preb     pre_y    vss vss sg13_lv_nmos w=1u    l=0.13u
-XPprec    preb     pre_y    vdd vdd sg13_lv_pmos w=2u    l=0.13u
+XNprec    preb     pre      vss vss sg13_lv_nmos w=1u    l=0.13u
+XPprec    preb     pre      vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
 * bit 7, a to p
 XNpolp7x  polp7_x  polp7_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp7x  polp7_x  polp7_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp7y  polp7_y  polp7_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp7y  polp7_y  polp7_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp7t  polp7    polp7_x  vss vss sg13_lv_nmos w=2u    l=0.13u
 XPpolp7t  polp7    polp7_x  vdd vdd sg13_lv_pmos w=4u    l=0.13u
-XNpolp7c  polp7b   polp7_y  vss vss sg13_lv_nmos w=1u    l=0.13u
-XPpolp7c  polp7b   polp7_y  vdd vdd sg13_lv_pmos w=2u    l=0.13u
+XNpolp7c  polp7b   polp7    vss vss sg13_lv_nmos w=1u    l=0.13u
+XPpolp7c  polp7b   polp7    vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
 * bit 7, a to n
 XNpoln7x  poln7_x  poln7_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln7x  poln7_x  poln7_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln7y  poln7_y  poln7_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln7y  poln7_y  poln7_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln7t  poln7    poln7_x  vss vss sg13_lv_nmos w=2u    l=0.13u
 XPpoln7t  poln7    poln7_x  vdd vdd sg13_lv_pmos w=4u    l=0.13u
-XNpoln7c  poln7b   poln7_y  vss vss sg13_lv_nmos w=1u    l=0.13u
-XPpoln7c  poln7b   poln7_y  vdd vdd sg13_lv_pmos w=2u    l=0.13u
+XNpoln7c  poln7b   poln7    vss vss sg13_lv_nmos w=1u    l=0.13u
+XPpoln7c  poln7b   poln7    vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
 * bit 6, a to p
 XNpolp6x  polp6_x  polp6_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp6x  polp6_x  polp6_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp6y  polp6_y  polp6_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp6y  polp6_y  polp6_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp6t  polp6    polp6_x  vss vss sg13_lv_nmos w=1u    l=0.13u
 XPpolp6t  polp6    polp6_x  vdd vdd sg13_lv_pmos w=2u    l=0.13u
-XNpolp6c  polp6b   polp6_y  vss vss sg13_lv_nmos w=0.5u  l=0.13u
-XPpolp6c  polp6b   polp6_y  vdd vdd sg13_lv_pmos w=1u    l=0.13u
+XNpolp6c  polp6b   polp6    vss vss sg13_lv_nmos w=0.5u  l=0.13u
+XPpolp6c  polp6b   polp6    vdd vdd sg13_lv_pmos w=1u    l=0.13u
 
 * bit 6, a to n
 XNpoln6x  poln6_x  poln6_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln6x  poln6_x  poln6_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln6y  poln6_y  poln6_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln6y  poln6_y  poln6_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln6t  poln6    poln6_x  vss vss sg13_lv_nmos w=1u    l=0.13u
 XPpoln6t  poln6    poln6_x  vdd vdd sg13_lv_pmos w=2u    l=0.13u
-XNpoln6c  poln6b   poln6_y  vss vss sg13_lv_nmos w=0.5u  l=0.13u
-XPpoln6c  poln6b   poln6_y  vdd vdd sg13_lv_pmos w=1u    l=0.13u
+XNpoln6c  poln6b   poln6    vss vss sg13_lv_nmos w=0.5u  l=0.13u
+XPpoln6c  poln6b   poln6    vdd vdd sg13_lv_pmos w=1u    l=0.13u
 
 * bit 5, a to p
 XNpolp5x  polp5_x  polp5_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp5x  polp5_x  polp5_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp5y  polp5_y  polp5_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp5y  polp5_y  polp5_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp5t  polp5    polp5_x  vss vss sg13_lv_nmos w=0.5u  l=0.13u
 XPpolp5t  polp5    polp5_x  vdd vdd sg13_lv_pmos w=1u    l=0.13u
-XNpolp5c  polp5b   polp5_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp5c  polp5b   polp5_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp5c  polp5b   polp5    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp5c  polp5b   polp5    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 5, a to n
 XNpoln5x  poln5_x  poln5_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln5x  poln5_x  poln5_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln5y  poln5_y  poln5_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln5y  poln5_y  poln5_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln5t  poln5    poln5_x  vss vss sg13_lv_nmos w=0.5u  l=0.13u
 XPpoln5t  poln5    poln5_x  vdd vdd sg13_lv_pmos w=1u    l=0.13u
-XNpoln5c  poln5b   poln5_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln5c  poln5b   poln5_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln5c  poln5b   poln5    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln5c  poln5b   poln5    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 4, a to p
 XNpolp4x  polp4_x  polp4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp4x  polp4_x  polp4_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp4y  polp4_y  polp4_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp4y  polp4_y  polp4_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp4t  polp4    polp4_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp4t  polp4    polp4_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp4c  polp4b   polp4_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp4c  polp4b   polp4_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp4c  polp4b   polp4    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp4c  polp4b   polp4    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 4, a to n
 XNpoln4x  poln4_x  poln4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln4x  poln4_x  poln4_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln4y  poln4_y  poln4_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln4y  poln4_y  poln4_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln4t  poln4    poln4_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln4t  poln4    poln4_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln4c  poln4b   poln4_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln4c  poln4b   poln4_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln4c  poln4b   poln4    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln4c  poln4b   poln4    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 3, a to p
 XNpolp3x  polp3_x  polp3_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp3x  polp3_x  polp3_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp3y  polp3_y  polp3_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp3y  polp3_y  polp3_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp3t  polp3    polp3_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp3t  polp3    polp3_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp3c  polp3b   polp3_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp3c  polp3b   polp3_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp3c  polp3b   polp3    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp3c  polp3b   polp3    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 3, a to n
 XNpoln3x  poln3_x  poln3_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln3x  poln3_x  poln3_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln3y  poln3_y  poln3_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln3y  poln3_y  poln3_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln3t  poln3    poln3_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln3t  poln3    poln3_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln3c  poln3b   poln3_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln3c  poln3b   poln3_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln3c  poln3b   poln3    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln3c  poln3b   poln3    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 2, a to p
 XNpolp2x  polp2_x  polp2_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp2x  polp2_x  polp2_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp2y  polp2_y  polp2_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp2y  polp2_y  polp2_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp2t  polp2    polp2_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp2t  polp2    polp2_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp2c  polp2b   polp2_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp2c  polp2b   polp2_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp2c  polp2b   polp2    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp2c  polp2b   polp2    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 2, a to n
 XNpoln2x  poln2_x  poln2_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln2x  poln2_x  poln2_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln2y  poln2_y  poln2_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln2y  poln2_y  poln2_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln2t  poln2    poln2_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln2t  poln2    poln2_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln2c  poln2b   poln2_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln2c  poln2b   poln2_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln2c  poln2b   poln2    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln2c  poln2b   poln2    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 1, a to p
 XNpolp1x  polp1_x  polp1_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp1x  polp1_x  polp1_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp1y  polp1_y  polp1_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp1y  polp1_y  polp1_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp1t  polp1    polp1_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp1t  polp1    polp1_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp1c  polp1b   polp1_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp1c  polp1b   polp1_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp1c  polp1b   polp1    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp1c  polp1b   polp1    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 1, a to n
 XNpoln1x  poln1_x  poln1_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln1x  poln1_x  poln1_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln1y  poln1_y  poln1_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln1y  poln1_y  poln1_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln1t  poln1    poln1_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln1t  poln1    poln1_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln1c  poln1b   poln1_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln1c  poln1b   poln1_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln1c  poln1b   poln1    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln1c  poln1b   poln1    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 0, a to p
 XNpolp0x  polp0_x  polp0_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp0x  polp0_x  polp0_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp0y  polp0_y  polp0_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp0y  polp0_y  polp0_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp0t  polp0    polp0_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp0t  polp0    polp0_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp0c  polp0b   polp0_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp0c  polp0b   polp0_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp0c  polp0b   polp0    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp0c  polp0b   polp0    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 0, a to n
 XNpoln0x  poln0_x  poln0_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln0x  poln0_x  poln0_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln0y  poln0_y  poln0_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln0y  poln0_y  poln0_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln0t  poln0    poln0_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln0t  poln0    poln0_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln0c  poln0b   poln0_y  vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln0c  poln0b   poln0_y  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln0c  poln0b   poln0    vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln0c  poln0b   poln0    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 .ends array_driver

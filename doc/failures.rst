@@ -41,11 +41,12 @@ same setting was not accurate enough: six of the first ten codes of the sine
 moved by one or two codes against ``reltol=1e-4`` and ``3e-4``, which agreed
 with each other, and the sine read 46.7 dB. ngspice also cuts ``trtol`` to 1
 once XSPICE devices are present, which forces short steps. Five settings
-were run on the first ten conversions at slow (scratch runs, schematic):
-``reltol`` 1e-4, 3e-4 and 2e-4, the last two with ``xtrtol`` 3 and 7, all gave
-the same ten codes. ``reltol=2e-4`` with ``xtrtol=7`` was the fastest of
-them, 20 s a frame with three runs sharing the machine, and the benches use
-it. ``xtrtol=7`` with ``reltol=1e-3`` had moved codes by up to 36 at typical.
+gave the same first ten codes at slow (scratch runs, schematic): ``reltol``
+1e-4 and 3e-4 with that cut, 1e-4 and 2e-4 with ``xtrtol=7``, and 3e-4 with
+``xtrtol=3``. ``reltol=2e-4`` with ``xtrtol=7`` was the fastest of them, 20 s
+a frame with three runs sharing the machine, and the benches use it (entry
+6 changes the integration method). ``xtrtol=7`` moved codes by up to 36 at
+typical with ``reltol=1e-3``, and by one with ``reltol=3e-4`` at slow.
 
 4 First sampling instant after 100 ns
 =====================================
@@ -73,3 +74,20 @@ comes through them from vdd. The peak fell to 1.32 V, the injection and
 feedthrough of the reset switches themselves, and the delay at slow to
 1.33 ns. A later slow run still stopped the same way until the tolerances
 of entry 3 were set, with ``reltol=1e-3`` at that time.
+
+6 Newton failures during slow comparator decisions
+==================================================
+
+With ``method=gear`` a run could stop with "timestep too small" about 1 ns
+after a comparator clock edge, where the StrongARM regenerated slowly from a
+residue near 1 mV. Which run stopped changed with small edits: the sign-off
+run of the first cut passed at all three corners, a ten-conversion slow run
+with the complement of the array driver taken from its true output stopped
+at the first conversion, and ``abstol=1e-10`` cured that run but stopped
+another. ``chgtol=1e-13`` also cured it but moved codes by up to two, and
+``maxord=2``, ``gmin=1e-11`` and ``itl4=50`` left it stopped (scratch runs,
+slow, schematic). The trapezoidal method passed the same runs and gave the
+same ten codes as ``reltol=1e-4`` with gear, but for one code at a transition
+(78 against 79, which the accurate gear settings also split on), in 22 % fewer
+time points. The benches now use the default trapezoidal method with
+``reltol=2e-4`` and ``xtrtol=7``.
