@@ -29,21 +29,30 @@ The input is sampled by two bootstrapped switches onto the sampling capacitors C
 
 ## 2 Results
 
-The table below holds every row of the specification. Each figure comes from the schematic netlists of the four analog blocks with estimated wire loads, the control logic through d_cosim, and the corners of signoff/siachargeshare.limits.toml. It was made by `signoff run signoff/siachargeshare.toml`, run by `.ci/run` on a clean clone of this commit (RUNDATE). A row listed as open stands in signoff/pending with its reason.
+The table below holds every row of the specification. Each figure comes from the schematic netlists of the four analog blocks with estimated wire loads, the control logic through d_cosim, and the corners of signoff/siachargeshare.limits.toml. It was made by `signoff run signoff/siachargeshare.toml`, run by `.ci/run` on a clean clone of the design as committed here (2026-12-19; only this README changed after it), which ended SIGNOFF OPEN. A row listed as open stands in signoff/pending with its reason.
 
 | Row | Limit | Figure, worst corner first | Corners run | Netlist |
 |---|---|---|---|---|
-ROWS
+| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 52.91 dB | typical | schematic |
+| function: SNDR, near-Nyquist sine | at least 47 dB | 51.93 dB slow, 52.91 dB typical, 54.25 dB fast | all three | schematic |
+| wakeup: first conversion after enable against the steady code | at most 1 LSB | 1 LSB slow, 0 typical, 0 fast | all three | schematic |
+| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.86 LSB fast, 0.71 typical, 0.57 slow | all three | schematic |
+| full_scale: full scale against the design ratio to VREF | within 3 % | -0.53 % slow, -0.12 % typical, +0.29 % fast | all three | schematic (the row asks for the extracted array, open) |
+| comparator_delay: 0.5 mV resolved | at most 5 ns | 1.33 ns | slow | schematic with wire loads |
+| powerdown_current: analog core with en low | at most 1 uA | 0.227 uA | fast | schematic (the row asks for the extracted array, open) |
+| supply_current: analog supply at 5 MS/s | at most 50 uA | 21.1 uA | typical | schematic |
+| sndr, sndr_stretch, dnl_stretch, model_agreement | model rows | not measured, the model is not built yet (open) | | |
+| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | logic rows | not measured, not built yet (open) | | |
 
-The figures that no row judges are printed by the same benches. At typical the supply bench draws IREF_TYP uA from the reference pin (the reference charge, which is not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is IREF_PEAK uA at fast. The wakeup bench measures EN_SAMPLE ns from en to the sampling instant at the latest phase (en 0.2 ns after a falling clock edge), worst corner. The sine bench finds GAP_OPEN ns from a polarity switch opening to precharge or track closing, and GAP_CLOSE ns from precharge opening to a polarity switch closing, at the switch gates.
+The figures that no row judges are printed by the same benches. At typical the supply bench draws 8.52 uA from the reference pin (the reference charge, which is not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 140 uA at fast. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase. The sine bench finds at least 8.14 ns from a polarity switch opening to precharge or track closing, and at least 16.66 ns from precharge opening to a polarity switch closing, at the switch gates, at all three corners.
 
-Full scale is trimmed with the count of 2 x 2 um units in Cs (35 a side). At typical the ratio of full scale to the reference is FS_TYP, against the design ratio of 1.60.
+Full scale is trimmed with the count of 2 x 2 um units in Cs (35 a side). At typical the ratio of full scale to the reference is 1.598, against the design ratio of 1.60.
 
-The input common mode must stay within 0.55 to 0.65 V. Outside it the comparator may not fire and codes are unspecified, but nothing sticks. `make cm-recovery` converts at 0.30 V common mode and then twice at 0.60 V, and prints the difference of the two later codes (0 LSB at slow and at typical, `signoff sim`, schematic).
+The input common mode must stay within 0.55 to 0.65 V. Outside it the comparator may not fire and codes are unspecified, but nothing sticks. `make cm-recovery` converts at 0.30 V common mode and then twice at 0.60 V, and prints the difference of the two later codes. It was 0 LSB at slow and at typical (`signoff sim ... cm_recovery`, schematic), after a first code of 318 and 322 at 0.30 V against 320 and 321 at 0.60 V.
 
 ### 2.1 Run time
 
-CPU time of one conversion, from ngspice's analysis time of the supply bench (4.6 frames, schematic, one ngspice thread): 18.3 s at typical and 21.3 s at slow. The longest run is the sine bench at slow: SINE_SLOW s in the sign-off run above, with every bench sharing 8 cores. The whole of `.ci/run` took CI_TOTAL minutes.
+CPU time of one conversion, from ngspice's analysis time of the supply bench over 4.6 frames (`signoff sim ... supply`, schematic, one ngspice thread, four runs sharing the machine): 16.7 s at typical and 17.5 s at slow. The extracted array is not drawn yet, so its run time is not known. The longest run is the sine bench at slow, 463 s of wall time in the sign-off run above with every bench sharing 8 cores. The whole of `.ci/run` took 8.1 minutes on 8 cores.
 
 
 ## 3 Build and sign-off
