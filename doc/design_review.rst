@@ -59,7 +59,7 @@ configuration.
      - blocks sign-off in CI
      - One multi-finger device per switch, 80 MOS devices in cdac.
      - CPU time of one conversion and of the longest run, recorded in the
-       datasheet for the schematic (the extracted array is *not built yet*).
+       README for the schematic (the extracted array is *not built yet*).
    * - 5
      - An 8 x 8 um unit is 15.39 Cu, not 16, and precharge injection raises
        the stored reference by 1.7 to 2.4 %, which a capacitance extraction

@@ -91,3 +91,12 @@ same ten codes as ``reltol=1e-4`` with gear, but for one code at a transition
 (78 against 79, which the accurate gear settings also split on), in 22 % fewer
 time points. The benches now use the default trapezoidal method with
 ``reltol=2e-4`` and ``xtrtol=7``.
+
+7 Reference pin with no series resistance
+=========================================
+
+After the change of entry 3 the typical sine stopped with "timestep too
+small, trouble with node vref_pin". The bench reference pin was a bare
+10 nF capacitor, whose current Newton could not settle to abstol at
+picosecond steps. The capacitor now carries 0.1 ohm of series resistance,
+as a ceramic part has, and the three sine runs that followed completed.
