@@ -52,7 +52,7 @@ The input common mode must stay within 0.55 to 0.65 V. Outside it the comparator
 
 ### 2.1 Run time
 
-CPU time of one conversion, from ngspice's analysis time of the supply bench over 4.6 frames (`signoff sim ... supply`, schematic, one ngspice thread, four runs sharing the machine): 16.7 s at typical and 17.5 s at slow. The extracted array is not drawn yet, so its run time is not known. The longest run is the sine bench at slow, 463 s of wall time in the sign-off run above with every bench sharing 8 cores. The whole of `.ci/run` took 8.1 minutes on 8 cores.
+CPU time of one conversion, from ngspice's analysis time of the supply bench over 4.6 frames (`signoff sim ... supply`, schematic, one ngspice thread, four runs sharing the machine): 16.7 s at typical and 17.5 s at slow. The extracted array is not drawn yet, so its run time is not known. The longest run is the sine bench at slow, with every bench sharing 8 cores: 463 s of wall time in the sign-off run above and 567 s in a second `.ci/run` on a clean clone, which gave the same figures. The whole of `.ci/run` took 8.1 and 10.0 minutes in those two runs.
 
 
 ## 3 Build and sign-off
