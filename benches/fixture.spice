@@ -13,9 +13,9 @@ Vdd   vdd 0 {vdd}
 Vss   vss 0 0
 
 * reference: bench source, 10 ohm, 10 nF at the pin
-* The capacitor carries its 0.1 ohm of series resistance. Without it the
-* pin node was a bare 10 nF, whose current Newton could not settle to
-* abstol at picosecond steps, and long runs stopped with timestep too small.
+* The capacitor carries 0.1 ohm of series resistance, as a ceramic part has.
+* With a bare 10 nF on the pin, long runs stopped with timestep too small,
+* trouble with node vref_pin.
 Vref  vref_s 0 {vref}
 Rref  vref_s vref_pin 10
 Resr  vref_pin vref_c 0.1

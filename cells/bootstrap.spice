@@ -21,7 +21,7 @@ XMo1n bgate track vss vss      sg13_lv_nmos w=0.5u l=0.13u
 XMo2n bgate trackd2 vss vss    sg13_lv_nmos w=0.5u l=0.13u
 
 * sampling switch
-* 24 um: about 70 ohm at slow with the 0.84 V of boosted overdrive (NMOS at
+* 24 um: an estimated 70 ohm at slow with the 0.84 V of boosted overdrive (NMOS at
 * 860 ohm um with 1.08 V of gate drive, tables/switch_ron.csv), so the
 * tracking time constant against the 4 pF hold capacitance stays near 0.3 ns
 XMs   vin gate vout vss     sg13_lv_nmos w=24u  l=0.13u ng=12

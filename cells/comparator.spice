@@ -9,10 +9,10 @@
 XMt   tail clk vss vss   sg13_lv_nmos w=8u    l=0.13u ng=4
 
 * input pair
-* 2.5 x 12 um a device: 30 um2 for about 1 mV offset sigma by area (no
-* mismatch run has measured it yet). The long L
-* drops the threshold from 0.52 V to about 0.30 V at slow (tables/gm_id.csv),
-* so the pair still conducts at 0.52 V common mode with gm/ID near 12
+* 2.5 x 12 um a device: 30 um2 for about 1 mV offset sigma by area, not yet
+* measured in a mismatch run. The long L drops the threshold from 0.52 V to
+* about 0.30 V at slow (tables/gm_id.csv), so the pair still conducts at
+* 0.52 V common mode with gm/ID near 12
 XM1   xn inp tail vss    sg13_lv_nmos w=12u   l=2.5u  ng=4
 XM2   xp inn tail vss    sg13_lv_nmos w=12u   l=2.5u  ng=4
 

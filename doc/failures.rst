@@ -72,8 +72,8 @@ of the reset switches. The reset switches on xn and xp now open about 0.1 ns
 after the tail turns on, through two small inverters, so the channel charge
 comes through them from vdd. The peak fell to 1.32 V, the injection and
 feedthrough of the reset switches themselves, and the delay at slow to
-1.33 ns. A later slow run still stopped the same way until the tolerances
-of entry 3 were set, with ``reltol=1e-3`` at that time.
+1.33 ns. Later slow runs still stopped the same way, and entries 6 and 7
+give what was changed for them.
 
 6 Newton failures during slow comparator decisions
 ==================================================
@@ -97,6 +97,7 @@ time points. The benches now use the default trapezoidal method with
 
 After the change of entry 3 the typical sine stopped with "timestep too
 small, trouble with node vref_pin". The bench reference pin was a bare
-10 nF capacitor, whose current Newton could not settle to abstol at
-picosecond steps. The capacitor now carries 0.1 ohm of series resistance,
-as a ceramic part has, and the three sine runs that followed completed.
+10 nF capacitor. Its huge companion conductance at picosecond steps is the
+likely cause, which no run has isolated. The capacitor now carries 0.1 ohm
+of series resistance, as a ceramic part has, and the three sine runs that
+followed completed.
