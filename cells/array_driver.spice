@@ -18,6 +18,10 @@
 * the true output stage, and the complement stage driven by the true output.
 * The complement lags the true edge by one stage, far inside the 2 ns gaps
 * that the logic leaves between opening one switch and closing another.
+* Bits 7 to 5 drive the complement from the channel input instead, so that
+* the PMOS of each gate turns on with its NMOS. Bit 7 shares with a 1.35 ns
+* time constant at slow and has 8.3 ns before its decision, and with the
+* PMOS half a ns late it left 0.59 mV of its step there against 0.46 mV.
 *
 * Output stages follow the load. A polarity line of bit k carries two TG
 * NMOS gates of 0.4 um x 2^k at L 0.5 um (bit 7: about 0.8 pF) and its
@@ -100,48 +104,48 @@ XNpolp7x  polp7_x  polp7_in vss vss sg13_lv_nmos w=1u    l=0.13u
 XPpolp7x  polp7_x  polp7_in vdd vdd sg13_lv_pmos w=2u    l=0.13u
 XNpolp7t  polp7    polp7_x  vss vss sg13_lv_nmos w=8u    l=0.13u
 XPpolp7t  polp7    polp7_x  vdd vdd sg13_lv_pmos w=16u   l=0.13u
-XNpolp7c  polp7b   polp7    vss vss sg13_lv_nmos w=4u    l=0.13u
-XPpolp7c  polp7b   polp7    vdd vdd sg13_lv_pmos w=8u    l=0.13u
+XNpolp7c  polp7b   polp7_in vss vss sg13_lv_nmos w=4u    l=0.13u
+XPpolp7c  polp7b   polp7_in vdd vdd sg13_lv_pmos w=8u    l=0.13u
 
 * bit 7, a to n
 XNpoln7x  poln7_x  poln7_in vss vss sg13_lv_nmos w=1u    l=0.13u
 XPpoln7x  poln7_x  poln7_in vdd vdd sg13_lv_pmos w=2u    l=0.13u
 XNpoln7t  poln7    poln7_x  vss vss sg13_lv_nmos w=8u    l=0.13u
 XPpoln7t  poln7    poln7_x  vdd vdd sg13_lv_pmos w=16u   l=0.13u
-XNpoln7c  poln7b   poln7    vss vss sg13_lv_nmos w=4u    l=0.13u
-XPpoln7c  poln7b   poln7    vdd vdd sg13_lv_pmos w=8u    l=0.13u
+XNpoln7c  poln7b   poln7_in vss vss sg13_lv_nmos w=4u    l=0.13u
+XPpoln7c  poln7b   poln7_in vdd vdd sg13_lv_pmos w=8u    l=0.13u
 
 * bit 6, a to p
 XNpolp6x  polp6_x  polp6_in vss vss sg13_lv_nmos w=0.5u  l=0.13u
 XPpolp6x  polp6_x  polp6_in vdd vdd sg13_lv_pmos w=1u    l=0.13u
 XNpolp6t  polp6    polp6_x  vss vss sg13_lv_nmos w=4u    l=0.13u
 XPpolp6t  polp6    polp6_x  vdd vdd sg13_lv_pmos w=8u    l=0.13u
-XNpolp6c  polp6b   polp6    vss vss sg13_lv_nmos w=2u    l=0.13u
-XPpolp6c  polp6b   polp6    vdd vdd sg13_lv_pmos w=4u    l=0.13u
+XNpolp6c  polp6b   polp6_in vss vss sg13_lv_nmos w=2u    l=0.13u
+XPpolp6c  polp6b   polp6_in vdd vdd sg13_lv_pmos w=4u    l=0.13u
 
 * bit 6, a to n
 XNpoln6x  poln6_x  poln6_in vss vss sg13_lv_nmos w=0.5u  l=0.13u
 XPpoln6x  poln6_x  poln6_in vdd vdd sg13_lv_pmos w=1u    l=0.13u
 XNpoln6t  poln6    poln6_x  vss vss sg13_lv_nmos w=4u    l=0.13u
 XPpoln6t  poln6    poln6_x  vdd vdd sg13_lv_pmos w=8u    l=0.13u
-XNpoln6c  poln6b   poln6    vss vss sg13_lv_nmos w=2u    l=0.13u
-XPpoln6c  poln6b   poln6    vdd vdd sg13_lv_pmos w=4u    l=0.13u
+XNpoln6c  poln6b   poln6_in vss vss sg13_lv_nmos w=2u    l=0.13u
+XPpoln6c  poln6b   poln6_in vdd vdd sg13_lv_pmos w=4u    l=0.13u
 
 * bit 5, a to p
 XNpolp5x  polp5_x  polp5_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp5x  polp5_x  polp5_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp5t  polp5    polp5_x  vss vss sg13_lv_nmos w=2u    l=0.13u
 XPpolp5t  polp5    polp5_x  vdd vdd sg13_lv_pmos w=4u    l=0.13u
-XNpolp5c  polp5b   polp5    vss vss sg13_lv_nmos w=1u    l=0.13u
-XPpolp5c  polp5b   polp5    vdd vdd sg13_lv_pmos w=2u    l=0.13u
+XNpolp5c  polp5b   polp5_in vss vss sg13_lv_nmos w=1u    l=0.13u
+XPpolp5c  polp5b   polp5_in vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
 * bit 5, a to n
 XNpoln5x  poln5_x  poln5_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln5x  poln5_x  poln5_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln5t  poln5    poln5_x  vss vss sg13_lv_nmos w=2u    l=0.13u
 XPpoln5t  poln5    poln5_x  vdd vdd sg13_lv_pmos w=4u    l=0.13u
-XNpoln5c  poln5b   poln5    vss vss sg13_lv_nmos w=1u    l=0.13u
-XPpoln5c  poln5b   poln5    vdd vdd sg13_lv_pmos w=2u    l=0.13u
+XNpoln5c  poln5b   poln5_in vss vss sg13_lv_nmos w=1u    l=0.13u
+XPpoln5c  poln5b   poln5_in vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
 * bit 4, a to p
 XNpolp4x  polp4_x  polp4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u

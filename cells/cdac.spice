@@ -687,4 +687,70 @@ XCtn53 n vss cap_cmim w=2u l=2u
 XCtn54 n vss cap_cmim w=2u l=2u
 XCtn55 n vss cap_cmim w=2u l=2u
 
+* dummy ring around each Cs block, both plates on vss
+XCd0 vss vss cap_cmim w=8u l=8u
+XCd1 vss vss cap_cmim w=8u l=8u
+XCd2 vss vss cap_cmim w=8u l=8u
+XCd3 vss vss cap_cmim w=8u l=8u
+XCd4 vss vss cap_cmim w=8u l=8u
+XCd5 vss vss cap_cmim w=8u l=8u
+XCd6 vss vss cap_cmim w=8u l=8u
+XCd7 vss vss cap_cmim w=8u l=8u
+XCd8 vss vss cap_cmim w=8u l=8u
+XCd9 vss vss cap_cmim w=8u l=8u
+XCd10 vss vss cap_cmim w=8u l=8u
+XCd11 vss vss cap_cmim w=8u l=8u
+XCd12 vss vss cap_cmim w=8u l=8u
+XCd13 vss vss cap_cmim w=8u l=8u
+XCd14 vss vss cap_cmim w=8u l=8u
+XCd15 vss vss cap_cmim w=8u l=8u
+XCd16 vss vss cap_cmim w=8u l=8u
+XCd17 vss vss cap_cmim w=8u l=8u
+XCd18 vss vss cap_cmim w=8u l=8u
+XCd19 vss vss cap_cmim w=8u l=8u
+XCd20 vss vss cap_cmim w=8u l=8u
+XCd21 vss vss cap_cmim w=8u l=8u
+XCd22 vss vss cap_cmim w=8u l=8u
+XCd23 vss vss cap_cmim w=8u l=8u
+XCd24 vss vss cap_cmim w=8u l=8u
+XCd25 vss vss cap_cmim w=8u l=8u
+XCd26 vss vss cap_cmim w=8u l=8u
+XCd27 vss vss cap_cmim w=8u l=8u
+XCd28 vss vss cap_cmim w=8u l=8u
+XCd29 vss vss cap_cmim w=8u l=8u
+XCd30 vss vss cap_cmim w=8u l=8u
+XCd31 vss vss cap_cmim w=8u l=8u
+XCd32 vss vss cap_cmim w=8u l=8u
+XCd33 vss vss cap_cmim w=8u l=8u
+XCd34 vss vss cap_cmim w=8u l=8u
+XCd35 vss vss cap_cmim w=8u l=8u
+XCd36 vss vss cap_cmim w=8u l=8u
+XCd37 vss vss cap_cmim w=8u l=8u
+XCd38 vss vss cap_cmim w=8u l=8u
+XCd39 vss vss cap_cmim w=8u l=8u
+XCd40 vss vss cap_cmim w=8u l=8u
+XCd41 vss vss cap_cmim w=8u l=8u
+XCd42 vss vss cap_cmim w=8u l=8u
+XCd43 vss vss cap_cmim w=8u l=8u
+XCd44 vss vss cap_cmim w=8u l=8u
+XCd45 vss vss cap_cmim w=8u l=8u
+XCd46 vss vss cap_cmim w=8u l=8u
+XCd47 vss vss cap_cmim w=8u l=8u
+XCd48 vss vss cap_cmim w=8u l=8u
+XCd49 vss vss cap_cmim w=8u l=8u
+XCd50 vss vss cap_cmim w=8u l=8u
+XCd51 vss vss cap_cmim w=8u l=8u
+XCd52 vss vss cap_cmim w=8u l=8u
+XCd53 vss vss cap_cmim w=8u l=8u
+XCd54 vss vss cap_cmim w=8u l=8u
+XCd55 vss vss cap_cmim w=8u l=8u
+XCd56 vss vss cap_cmim w=8u l=8u
+XCd57 vss vss cap_cmim w=8u l=8u
+XCd58 vss vss cap_cmim w=8u l=8u
+XCd59 vss vss cap_cmim w=8u l=8u
+XCd60 vss vss cap_cmim w=8u l=8u
+XCd61 vss vss cap_cmim w=8u l=8u
+XCd62 vss vss cap_cmim w=8u l=8u
+XCd63 vss vss cap_cmim w=8u l=8u
+
 .ends cdac

@@ -51,15 +51,16 @@ configuration.
      - misses sndr and the DNL stretch row
      - At most 0.3 fF of fixed wire load a plate net; the schematic carries
        exactly 0.3 fF plus a part that scales with the bit.
-     - Extracted cdac in the model, and the plate-net capacitances listed
-       in the layout notes (*not built yet*).
+     - Plate-net capacitances of the extracted cdac, listed with their
+       fixed part in the README; extracted cdac in the model (*not built
+       yet*).
    * - 4
      - Switches drawn per unit give about 2,550 MOS devices in the extracted
        cdac and a sine run of 24 to 96 minutes.
      - blocks sign-off in CI
      - One multi-finger device per switch, 80 MOS devices in cdac.
-     - CPU time of one conversion and of the longest run, recorded in the
-       README for the schematic (the extracted array is *not built yet*).
+     - CPU time of one conversion on the schematic and on the extracted
+       cdac, and of the longest run, recorded in the README.
    * - 5
      - An 8 x 8 um unit is 15.39 Cu, not 16, and precharge injection raises
        the stored reference by 1.7 to 2.4 %, which a capacitance extraction

@@ -459,3 +459,62 @@ fast, and the plates of bit 0 carry about 0.4 fF more than the others a
 unit. At slow the sharing of bits 7 and 6 settles with a time constant near
 1.1 ns, which leaves part of a residue at the next decision. Neither cause
 has been removed.
+
+29 Plate wiring of the common-centroid array
+============================================
+
+The columns of bits 7 to 4 were nested about bit 4's column and bits 3 to
+0 moved to short columns at the sides, so each bit's ties over the top of
+the grid now pass the other bits' columns. The least-squares fixed part of
+the plate-net capacitance over bits 0 to 7 went through the steps below
+(merged extraction, ``make layout``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 20 20
+
+   * - Array
+     - plate a
+     - plate b
+   * - ties of every bit at 0.6 um pitch, no shield, short columns centred
+     - 2.57 fF
+     - 1.69 fF
+   * - vss lines between the ties, short columns at the top
+     - 0.99 fF
+     - -0.10 fF
+   * - TopMetal1 vss between the columns, short columns with ties of their
+       own
+     - 0.61 fF
+     - 0.57 fF
+   * - tie lengths trimmed from that extraction
+     - -0.07 fF
+     - -0.01 fF
+
+In the first step plate a of bit 7 coupled 16 fF to plate a of bit 6,
+mostly along the parallel ties, and any such coupling between two bits is
+a capacitance between P and N for some codes. Neighbouring columns of two
+bits also coupled their plates a by 0.06 fF a cell pair, and Metal5 on the
+cell edges took only 15 % of that, because the path was TopMetal1; vss on
+TopMetal1 between the columns took it to 0.01 fF. A tie between its vss
+lines carries 0.26 fF a um (plate a) and 0.35 fF a um (plate b), so a few
+um of tie decide the fixed part, and each bit's tie is trimmed by the
+length that its first extraction asked for (``TIE_TRIM``).
+
+The array bench on the trimmed array then read bit 0 at -0.10 LSB and bit
+7 at 129.9 LSB at typical, with a carry DNL of 3.7 LSB. The feed cells
+below the short columns ran their control lines beside P and N, so
+connecting bit 0 injected its charge through 16 cells instead of one
+(polp0 to N 13.0 fF against 1.2 fF a unit). P and N were moved to Metal5
+over a vss sheet in the feed cells, and the carries came within 0.24 LSB
+at every corner, but the supply bench then drew 50.4 uA at typical, above
+its 50 uA limit: the control lines carried 5.38 pF against 4.67 pF on the
+earlier array, 0.43 pF of it in the feed cells. The short columns' control
+lines now leave at the top of the grid, over their ties, and the feed cells
+carry only P, N, vss and vref.
+
+The Cs blocks were mirrored about the grid's centre line, so that Cs_P and
+Cs_N have one centroid, and each gained a ring of dummy units on vss. The
+ring first left N 16 fF above P, because the n risers outside the blocks
+no longer stood beside an n column. They now run over the outer dummy
+column, and a p stripe of the same length over the inner one: P carries
+2088 fF and N 2086 fF.

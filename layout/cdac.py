@@ -77,30 +77,60 @@ X_VIA_A   = (4.0, 6.0, 8.0)
 # Floorplan
 # ------------------------------------------------------------------------------
 
-# A bit's columns stand side by side, so that the plate ties over the top
-# of the grid stay within the bit and cross nothing. Bits 0 to 3 stand in
-# short columns on the right, so that every column is fed from below and
-# no unit carries another bit's lines.
-COLUMNS = [(7, 16)] * 8 + [(6, 16)] * 4 + [(5, 16)] * 2 + [(4, 16), (3, 8), (2, 4), (1, 2), (0, 1)]
-GRID_W = len(COLUMNS) * CELL_W
-GRID_H = 16 * CELL_H
+# Bits 7 to 4 stand in whole columns, nested about bit 4's column in the
+# middle, so that each has its centroid at the centre of the grid and its
+# plate ties above the grid cross no other bit's. Bits 3 to 0 stand at the
+# top of short columns at the sides, with feed cells below them, because a
+# column carries the control lines of one bit only.
+COLUMNS   = [3, 1] + [7] * 4 + [6] * 2 + [5, 4, 5] + [6] * 2 + [7] * 4 + [0, 2]
+GRID_ROWS = 16
+GRID_W    = len(COLUMNS) * CELL_W
+GRID_H    = GRID_ROWS * CELL_H
+
+
+def rows_of(k):
+    count = min(2 ** k, GRID_ROWS)
+    return range(GRID_ROWS - count, GRID_ROWS)
+
+
+# Plate ties above the grid: plate b on Metal4, plate a on Metal5, a row of
+# each per bit, inner bits lowest, with a vss line either side of every row.
+TIE_W       = 0.3
+TIE_B_Y0    = 1.0
+TIE_B_PITCH = 0.6
+TIE_A_Y0    = 7.0
+TIE_A_PITCH = 0.7
+TIE_SHORT_B = 1.6
+TIE_SHORT_A = 3.5
+Y_PIN       = 5.0     # control pins of the short columns, over their ties
+
+# Tie length in um added to each bit's share, from the extraction of the
+# untrimmed ties, to take the fixed part of every plate net to zero. A tie
+# between its vss lines carries 0.26 fF/um (plate a) and 0.35 fF/um (plate b).
+TIE_TRIM = {
+    "a": {0: 0.0, 1: -0.7, 2: -0.6, 3: -0.2, 4: -4.4, 5: -6.9, 6: -5.6, 7: 0.0},
+    "b": {0: 0.0, 1: -0.1, 2: -0.2, 3: -1.0, 4: -3.5, 5: -5.1, 6: -4.2, 7: 0.0},
+}
 
 BUS_TOP   = -3.0
-BUS_PITCH = 0.6
+BUS_PITCH = 1.0
+RUN       = 0.145 - (BUS_TOP - 4 * BUS_PITCH)     # supply tracks below the grid
 
 CS_PITCH   = 9.6      # 8 x 8 um units
 CS_COLUMNS = 4
 CS_ROWS    = 10
+CS_UNITS   = 40       # a side
+CS_DUMMIES = 64       # both blocks; cells/cdac.spice lists them too
 CS_LEFT    = -4.0     # right edge of the left Cs block
-CS_RIGHT   = GRID_W + 12.0
+CS_RIGHT   = GRID_W + 56.0
 
-# Trim units stand above the short columns, their spines in the channel
-# beside them. TRIMS must equal the trim count a side in cells/cdac.spice,
-# or LVS fails.
+# Trim units stand in the channel right of the grid, beyond the P and N
+# spines. TRIMS must equal the trim count a side in cells/cdac.spice, or
+# LVS fails.
 TRIMS        = 56
-TRIM_X0      = 15 * CELL_W + 4.0
+TRIM_X0      = GRID_W + 14.0
 TRIM_PER_ROW = 9
-TRIM_Y0      = 8 * CELL_H + 4.0
+TRIM_Y0      = 40.0
 TRIM_ROWS    = "pnnppnnppnnppnn"
 SPINE_P      = GRID_W + 2.5
 SPINE_N      = GRID_W + 8.5
@@ -294,6 +324,58 @@ def unit(lay, x0, y0):
     lay.mim(x0 + X_CENTRE - 1, y0 + Y_MIM - 1, 2)
 
 
+PN_TRACKS = ("n_left", "p_left", "n_right", "p_right")
+
+
+def feed(lay, x0, y0, top, tail=0.0):
+    """A cell below a short column, with no devices or capacitor, passing
+    vss and vref through on Metal3 and P and N on Metal5 over a Metal4 vss
+    sheet. The top cell drops P and N to the unit's Metal3 tracks. The
+    short column's control lines leave it at the top of the grid instead,
+    because a run of feed cells would add their wire to every conversion's
+    switched charge.
+
+    A whole column's control lines run beside its P and N tracks for a
+    while below the grid, and that coupling adds to the charge each bit
+    injects. The top cell gives the short column the same run for its
+    units, a tail of its control lines and P and N tracks."""
+    holes = []
+    for name in ("vss", "vref"):
+        xt = x0 + TRACKS[name]
+        lay.metal(3, xt - TRACK_W / 2, y0, xt + TRACK_W / 2, y0 + CELL_H)
+    for name, x in TRACKS.items():
+        if top and tail > 0 and name not in PN_TRACKS + ("vss", "vref"):
+            lay.metal(3, x0 + x - TRACK_W / 2, y0 + CELL_H - tail, x0 + x + TRACK_W / 2, y0 + CELL_H)
+    for name in PN_TRACKS:
+        xt = x0 + TRACKS[name]
+        y_top = y0 + CELL_H - 1.0 if top else y0 + CELL_H
+        lay.metal(5, xt - 0.15, y0, xt + 0.15, y_top)
+        if top:
+            lay.via(4, xt, y_top)
+            lay.via(3, xt, y_top)
+            lay.metal(4, xt - 0.2, y_top - 0.2, xt + 0.2, y_top + 0.2)
+            y_end = min(y_top - 0.145, y0 + CELL_H - tail)
+            lay.metal(3, xt - TRACK_W / 2, y_end, xt + TRACK_W / 2, y0 + CELL_H)
+            holes.append(gdstk.rectangle((xt - 0.42, y_top - 0.42), (xt + 0.42, y_top + 0.42)))
+    lay.via(3, x0 + TRACKS["vss"], y0 + 4.0)
+    lay.via(3, x0 + TRACKS["vss"], y0 + 7.7)
+    sheet = gdstk.rectangle((x0, y0), (x0 + CELL_W, y0 + CELL_H))
+    for shape in gdstk.boolean(sheet, holes, "not", layer=METAL[4]):
+        lay.cell.add(shape)
+
+
+def edge_shield(lay, x0, y0):
+    """Metal5 vss on both side edges of a cell, joined with the neighbour's
+    and tied down to the Metal4 shield. With the TopMetal1 vss line over it
+    between columns, it keeps the plates of neighbouring columns, which may
+    belong to other bits, from coupling to one another."""
+    for x in (x0, x0 + CELL_W):
+        lay.metal(5, x - 0.35, y0, x + 0.35, y0 + CELL_H)
+    for y in (1.0, 7.0):
+        lay.via(4, x0, y0 + y)
+        lay.via(4, x0 + CELL_W, y0 + y)
+
+
 def track_net(name, k):
     if name.startswith(("p_", "n_")):
         return name[0]
@@ -310,47 +392,75 @@ def track_net(name, k):
 
 def draw_cs(lay, x_left, x_right, y_pbar):
     """Cs_P and Cs_N in alternate columns of 8 x 8 um units either side of
-    the grid, n then p from the left on both sides. Each column has one
-    TopMetal2 stripe over its own units. The n stripes end on a bar above
-    the blocks, the p stripes on a bar below each block."""
-    blocks = [x_left - CS_COLUMNS * CS_PITCH + 0.4, x_right]
-    counts = {"p": 0, "n": 0}
+    the grid, the right block the mirror image of the left, so that both
+    have their centroid at the grid's centre line. A ring of dummy units on
+    vss stands around each block. Each column has one TopMetal2 stripe over
+    its own units. The n stripes end on a bar above the blocks, the p
+    stripes on a bar below each block."""
+    columns, rows = CS_COLUMNS + 2, CS_ROWS + 2
+    width = columns * CS_PITCH - 0.4
+    top = rows * CS_PITCH
+    blocks = [x_left - width, x_right]
+    counts = {"p": 0, "n": 0, "vss": 0}
     stripes = {"p": [], "n": []}
-    for x0 in blocks:
-        for i in range(CS_COLUMNS):
+    risers = []
+    for side, x0 in enumerate(blocks):
+        for i in range(columns):
             cx = x0 + i * CS_PITCH
-            net = "p" if i % 2 else "n"
             x = cx + 4.6
-            stripes[net].append(x)
-            lay.metal(5, cx, 0, cx + 9.2, CS_ROWS * CS_PITCH - 0.4)
-            for j in range(CS_ROWS):
-                counts[net] += 1
+            lay.metal(5, cx, 0, cx + 9.2, top + 1.2)
+            for j in range(rows):
                 y = j * CS_PITCH
                 lay.mim(cx + 0.6, y + 0.6, 8)
                 lay.metal(6, cx + 0.82, y + 0.82, cx + 8.38, y + 8.38)
-                lay.topvia2(x, y + 3.0)
-                lay.topvia2(x, y + 6.2)
-        lay.metal(5, x0, -1.4, x0 + CS_COLUMNS * CS_PITCH - 0.4, 0.4)
-        lay.metal(7, x0, y_pbar - 1.0, x0 + CS_COLUMNS * CS_PITCH - 0.4, y_pbar + 1.0)
-    assert counts == {"p": 40, "n": 40}, counts
-    top = CS_ROWS * CS_PITCH
+                if 0 < i < columns - 1 and 0 < j < rows - 1:
+                    net = "p" if (i + side) % 2 else "n"
+                    lay.topvia2(x, y + 3.0)
+                    lay.topvia2(x, y + 6.2)
+                else:
+                    net = "vss"
+                counts[net] += 1
+
+            # dummies: top plates joined down to the vss sheet in the gaps
+            # beyond the block's bottom and top rows
+            ends = [(-0.2, 0.82), (top - 0.2, top - CS_PITCH + 8.38)]
+            if i in (0, columns - 1):
+                lay.metal(6, x - 0.82, -1.02, x + 0.82, top + 0.62)
+            else:
+                for y_via, y_pad in ends:
+                    lay.metal(6, x - 0.82, min(y_via - 0.82, y_pad), x + 0.82, max(y_via + 0.82, y_pad))
+            for y_via, _ in ends:
+                lay.topvia1(x, y_via, pad=False)
+            if 0 < i < columns - 1:
+                stripes["p" if (i + side) % 2 else "n"].append(x)
+
+        # the outer dummy column carries the n riser from the n bus, the
+        # inner one a p stripe of the same length, so P and N see the same
+        outer = x0 + 4.6 if side == 0 else x0 + width - 4.6
+        inner = x0 + width - 4.6 if side == 0 else x0 + 4.6
+        risers.append(outer)
+        stripes["p"].append(inner)
+        lay.metal(5, x0, -1.4, x0 + width, 0.4)
+        x_bar = (x0 + CS_PITCH, x0 + width) if side == 0 else (x0, x0 + width - CS_PITCH)
+        lay.metal(7, x_bar[0], y_pbar - 1.0, x_bar[1], y_pbar + 1.0)
+    assert counts == {"p": CS_UNITS, "n": CS_UNITS, "vss": CS_DUMMIES}, counts
     y_nbar = top + 2.0
     for x in stripes["p"]:
         lay.metal(7, x - 1.0, y_pbar, x + 1.0, top - 1.0)
     for x in stripes["n"]:
         lay.metal(7, x - 1.0, 0.0, x + 1.0, y_nbar)
-    x_min, x_max = blocks[0], blocks[1] + CS_COLUMNS * CS_PITCH
-    lay.metal(7, x_min - 4.0, y_nbar - 1.0, x_left, y_nbar + 1.0)
-    lay.metal(7, SPINE_N - 1.0, y_nbar - 1.0, x_max + 4.0, y_nbar + 1.0)
-    return x_min, x_max, y_nbar
+    x_min, x_max = blocks[0], blocks[1] + width + 0.4
+    lay.metal(7, x_min, y_nbar - 1.0, x_left, y_nbar + 1.0)
+    lay.metal(7, x_right, y_nbar - 1.0, x_max - 0.4, y_nbar + 1.0)
+    return x_min, x_max, y_nbar, risers
 
 
 def draw_trims(lay, count):
     """Rows of 2 x 2 um trim units, p and n in turn, bottom plates on a
-    Metal5 vss spine at the left; top plates run right to the TopMetal2
+    Metal5 vss spine at the right; top plates run left to the TopMetal2
     spines in the channel."""
     placed = {"p": 0, "n": 0}
-    x_vss = TRIM_X0 - 3.2
+    x_vss = TRIM_X0 + (TRIM_PER_ROW - 1) * 4.0 + 3.2
     y_rows = []
     for i, net in enumerate(TRIM_ROWS):
         units = min(TRIM_PER_ROW, count - placed[net])
@@ -362,21 +472,108 @@ def draw_trims(lay, count):
         xs = [TRIM_X0 + j * 4.0 for j in range(units)]
         for x in xs:
             lay.mim(x - 1, y - 1, 2)
-        lay.metal(5, x_vss - 0.5, y - 1.6, xs[-1] + 1.6, y + 1.6)
+        lay.metal(5, xs[0] - 1.6, y - 1.6, x_vss + 0.5, y + 1.6)
         spine = SPINE_P if net == "p" else SPINE_N
-        lay.metal(6, xs[0] - 0.82, y - 0.82, spine + 0.95, y + 0.82)
+        lay.metal(6, spine - 0.95, y - 0.82, xs[-1] + 0.82, y + 0.82)
         lay.topvia2(spine, y)
     assert placed == {"p": count, "n": count}, placed
 
-    # vss: Metal5 spine down onto a Metal4 strip joined to the grid shield
+    # vss: Metal5 spine down onto a Metal4 sheet joined to the grid shield
     y0, y1 = min(y_rows) - 1.6, max(y_rows) + 1.6
     lay.metal(5, x_vss - 0.5, y0, x_vss + 0.5, y1)
-    lay.metal(4, 15 * CELL_W - 0.5, 8 * CELL_H, x_vss + 0.5, y1)
-    y = y0 + 0.5
-    while y < y1 - 0.3:
-        lay.via(4, x_vss, y)
-        y += 2.0
+    lay.metal(4, GRID_W - 0.5, y0, x_vss + 0.5, y0 + 1.0)
+    lay.via(4, x_vss, y0 + 0.5)
     return max(y_rows)
+
+
+# ------------------------------------------------------------------------------
+# Plate ties
+# ------------------------------------------------------------------------------
+
+def grid(x):
+    """x on the kit's 5 nm drawing grid."""
+    return round(x / 0.005) * 0.005
+
+
+def draw_ties(lay):
+    """Each column's plate straps run on up to its bit's rows: plate a on
+    TopMetal1, plate b on Metal5. Each tie runs on past its bit's outer
+    columns until the bit carries as much strap and tie a unit as bit 7,
+    which has the most, so the wire adds to the unit capacitance and not to
+    the fixed part. A vss line either side of every tie keeps the bits'
+    plates from coupling to one another. The short columns stand clear of
+    bit 7's ties and run theirs outwards."""
+    columns = {}
+    for c, k in enumerate(COLUMNS):
+        columns.setdefault(k, []).append(c * CELL_W)
+    h = TIE_W / 2
+    for plate, y0, pitch, x_stub, level in (("b", TIE_B_Y0, TIE_B_PITCH, X_TIE_B, 4),
+                                            ("a", TIE_A_Y0, TIE_A_PITCH, X_CENTRE, 5)):
+        row = {k: GRID_H + y0 + pitch * (2 * k - 7) for k in (4, 5, 6, 7)}
+        length = {k: len(columns[k]) * (row[k] - GRID_H) + columns[k][-1] - columns[k][0] for k in row}
+        per_unit = length[7] / 2 ** 7
+
+        # short columns: rows of their own, outwards, clear of bit 7's
+        short_row = GRID_H + (TIE_SHORT_B if plate == "b" else TIE_SHORT_A)
+        for k in (0, 1, 2, 3):
+            x = columns[k][0]
+            xc = x + x_stub
+            extra = grid(per_unit * 2 ** k - (short_row - GRID_H) + TIE_TRIM[plate][k])
+            if extra < 0:
+                # bit 0's plate a: a bare strap of its share
+                lay.metal(6, xc - 0.82, GRID_H, xc + 0.82, GRID_H + grid(per_unit * 2 ** k))
+                continue
+            if extra < 0.3:
+                extra = 0.0
+            x0, x1 = (xc - extra, xc) if x < GRID_W / 2 else (xc, xc + extra)
+            lay.metal(level, x0, short_row - h, x1, short_row + h)
+            if plate == "a":
+                lay.metal(6, xc - 0.82, GRID_H, xc + 0.82, short_row + 0.82)
+                lay.topvia1(xc, short_row, pad=False)
+            else:
+                lay.metal(5, xc - 0.2, GRID_H, xc + 0.2, short_row + h)
+                lay.via(4, xc, short_row)
+                lay.metal(4, xc - 0.2, short_row - 0.2, xc + 0.2, short_row + 0.2)
+            x_drop = x + TRACKS["vss"]
+            for side in (-1, 1):
+                y = short_row + side * pitch
+                lay.metal(level, min(x0, x_drop) - 0.5, y - h, x1 + 0.5, y + h)
+                if level == 5:
+                    lay.via(4, x_drop, y)
+                    lay.metal(4, x_drop - 0.2, y - 0.2, x_drop + 0.2, y + 0.2)
+                lay.via(3, x_drop, y)
+                lay.metal(3, x_drop - TRACK_W / 2, GRID_H - 0.3, x_drop + TRACK_W / 2, y)
+
+        span = {}
+        for k, y in row.items():
+            xs = columns[k]
+            extension = max(grid((per_unit * 2 ** k - length[k] + TIE_TRIM[plate][k]) / 2), 0.0)
+            span[k] = (xs[0] + x_stub - extension, xs[-1] + x_stub + extension)
+            lay.metal(level, span[k][0], y - h, span[k][1], y + h)
+            for x in xs:
+                xc = x + x_stub
+                if plate == "a":
+                    lay.metal(6, xc - 0.82, GRID_H, xc + 0.82, y + 0.82)
+                    lay.topvia1(xc, y, pad=False)
+                else:
+                    lay.metal(5, xc - 0.2, GRID_H, xc + 0.2, y + h)
+                    lay.via(4, xc, y)
+
+        # vss lines between the rows, each as long as the outer of its two
+        # ties, dropped on Metal3 to a vss track of the outer bit
+        for k, y in row.items():
+            outer = min(k + 1, 7)
+            lines = [(y + pitch, span[k], span[outer], outer)]
+            if k == 4:
+                lines.append((y - pitch, span[4], span[4], 4))
+            for y_line, (x0, x1), (x2, x3), bit in lines:
+                x_drop = columns[bit][0] + TRACKS["vss"]
+                lay.metal(level, min(x0, x2, x_drop) - 0.5, y_line - h, max(x1, x3) + 0.5, y_line + h)
+                if level == 5:
+                    lay.via(4, x_drop, y_line)
+                    lay.metal(4, x_drop - 0.2, y_line - 0.2, x_drop + 0.2, y_line + 0.2)
+                lay.via(3, x_drop, y_line)
+                lay.metal(3, x_drop - TRACK_W / 2, GRID_H - 0.3, x_drop + TRACK_W / 2, y_line)
 
 
 # ------------------------------------------------------------------------------
@@ -386,14 +583,28 @@ def draw_trims(lay, count):
 def build(name, trims=TRIMS):
     lay = Layout(name)
 
-    # unit cells and the tracks below them
+    # unit cells, feed cells and the tracks below them
     tracks = {}
-    for c, (k, height) in enumerate(COLUMNS):
+    pn_feeds = []
+    for c, k in enumerate(COLUMNS):
         x0 = c * CELL_W
-        for r in range(height):
-            unit(lay, x0, r * CELL_H)
+        rows = rows_of(k)
+        for r in range(GRID_ROWS):
+            if r in rows:
+                unit(lay, x0, r * CELL_H)
+            else:
+                feed(lay, x0, r * CELL_H, top=r == rows[0] - 1, tail=grid(RUN * len(rows) / GRID_ROWS))
+            edge_shield(lay, x0, r * CELL_H)
         for track, x in TRACKS.items():
-            tracks.setdefault(track_net(track, k), []).append(x0 + x)
+            net = track_net(track, k)
+            if rows[0] == 0 or track in ("vss", "vref"):
+                tracks.setdefault(net, []).append(x0 + x)
+            elif track in PN_TRACKS:
+                pn_feeds.append((net, x0 + x))
+            else:
+                # a short column's control line, up to its pin over the ties
+                lay.metal(3, x0 + x - TRACK_W / 2, GRID_H, x0 + x + TRACK_W / 2, GRID_H + Y_PIN + 0.1)
+                lay.label(net, 3, x0 + x, GRID_H + Y_PIN)
 
     # buses: p and n each between vss and vref, then the gate lines of bits
     # with several columns, complements apart
@@ -415,24 +626,28 @@ def build(name, trims=TRIMS):
             else:
                 lay.label(net, 3, x, y_bottom)
 
-    # plate ties over the tops of a bit's columns; they run over bare
-    # substrate, so a unit's share of them is a few hundredths of a fF
-    for k in (7, 6, 5):
-        xs = [c * CELL_W for c, (bit, _) in enumerate(COLUMNS) if bit == k]
-        y = GRID_H
-        for x in xs:
-            lay.metal(6, x + X_CENTRE - 0.82, y, x + X_CENTRE + 0.82, y + 2.5)
-            lay.metal(5, x + X_TIE_B - 0.2, y, x + X_TIE_B + 0.2, y + 1.0)
-        lay.metal(6, xs[0] + X_CENTRE - 0.82, y + 0.86, xs[-1] + X_CENTRE + 0.82, y + 2.5)
-        lay.metal(5, xs[0] + X_TIE_B - 0.2, y + 0.6, xs[-1] + X_TIE_B + 0.2, y + 1.0)
+    # TopMetal1 vss between neighbouring columns, on the Metal5 edge lines
+    for c in range(1, len(COLUMNS)):
+        x = c * CELL_W
+        lay.metal(6, x - 0.82, 0.0, x + 0.82, GRID_H)
+        for r in range(GRID_ROWS):
+            lay.topvia1(x, r * CELL_H + 4.0, pad=False)
 
-    # Cs either side, trims over the short columns
+    draw_ties(lay)
+
+    # P and N of the short columns down to their buses on Metal5
+    for net, x in pn_feeds:
+        y = bus_y[net][0]
+        lay.metal(5, x - 0.15, y - 0.145, x + 0.15, 0.0)
+        lay.via(4, x, y)
+
+    # Cs either side, trims in the channel beside the grid
     top_trim = draw_trims(lay, trims)
-    x_min, x_max, y_nbar = draw_cs(lay, CS_LEFT, CS_RIGHT, bus_y["p"][0])
+    x_min, x_max, y_nbar, risers = draw_cs(lay, CS_LEFT, CS_RIGHT, bus_y["p"][0])
     x_vss = (x_min + 6.0, x_max - 6.0)
     extent = {
         "p":    (x_min + 2.0, x_max - 2.0),
-        "n":    (x_min - 3.0, x_max + 3.0),
+        "n":    (x_min + 2.0, x_max - 2.0),
         "vss":  x_vss,
         "vref": (min(tracks["vref"]), max(tracks["vref"])),
     }
@@ -442,18 +657,20 @@ def build(name, trims=TRIMS):
             lay.wire(4, x0, y, x1, y)
         lay.label(net, 4, min(tracks[net]), ys[0])
 
-    # p from the Cs bars and the trim spine, n from the top bars at both ends
-    for x in (x_min + 2.0, x_max - 2.0, SPINE_P):
+    # p from the Cs bars, n from the top bars at both ends, and the two trim
+    # spines side by side from their buses
+    for x in (x_min + CS_PITCH + 2.0, x_max - CS_PITCH - 2.0, SPINE_P):
         lay.via(4, x, bus_y["p"][0])
         lay.topvia1(x, bus_y["p"][0])
         lay.topvia2(x, bus_y["p"][0])
-    lay.metal(7, SPINE_P - 1.0, bus_y["p"][0], SPINE_P + 1.0, top_trim + 1.0)
-    for x in (x_min - 3.0, x_max + 3.0):
-        lay.metal(7, x - 1.0, bus_y["n"][0] - 1.0, x + 1.0, y_nbar + 1.0)
+    for x in risers + [SPINE_N]:
+        if x != SPINE_N:
+            lay.metal(7, x - 1.0, bus_y["n"][0] - 1.0, x + 1.0, y_nbar + 1.0)
         lay.via(4, x, bus_y["n"][0])
         lay.topvia1(x, bus_y["n"][0])
         lay.topvia2(x, bus_y["n"][0])
-    lay.metal(7, SPINE_N - 1.0, min(TRIM_Y0 - 1.0, y_nbar), SPINE_N + 1.0, max(top_trim + 1.0, y_nbar))
+    for x, net in ((SPINE_P, "p"), (SPINE_N, "n")):
+        lay.metal(7, x - 1.0, bus_y[net][0], x + 1.0, top_trim + 1.0)
 
     # Cs bottom plates down to the vss bus
     for x in x_vss:
