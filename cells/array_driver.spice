@@ -15,13 +15,13 @@
 + vdd vss
 
 * Each polarity channel: a small input inverter (light load on the logic),
-* the true output stage, and the complement stage driven by the true output.
-* The complement lags the true edge by one stage, far inside the 2 ns gaps
-* that the logic leaves between opening one switch and closing another.
-* Bits 7 to 5 drive the complement from the channel input instead, so that
-* the PMOS of each gate turns on with its NMOS. Bit 7 shares with a 1.35 ns
-* time constant at slow and has 8.3 ns before its decision, and with the
-* PMOS half a ns late it left 0.59 mV of its step there against 0.46 mV.
+* the true output stage, and the complement stage driven by the channel
+* input, so that the PMOS of each gate turns on with its NMOS. Bit 7 shares
+* with a 1.35 ns time constant at slow and has 8.3 ns before its decision,
+* and with the complement driven from the true output, half a ns late, it
+* left 0.59 mV of its step there against 0.46 mV. Every bit takes the same
+* order of edges, because the charge each gate edge couples into the plates
+* and P and N is part of the bit's weight only while it scales with the bit.
 *
 * Output stages follow the load. A polarity line of bit k carries two TG
 * NMOS gates of 0.4 um x 2^k at L 0.5 um (bit 7: about 0.8 pF) and its
@@ -152,79 +152,79 @@ XNpolp4x  polp4_x  polp4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp4x  polp4_x  polp4_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp4t  polp4    polp4_x  vss vss sg13_lv_nmos w=0.5u  l=0.13u
 XPpolp4t  polp4    polp4_x  vdd vdd sg13_lv_pmos w=1u    l=0.13u
-XNpolp4c  polp4b   polp4    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp4c  polp4b   polp4    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp4c  polp4b   polp4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp4c  polp4b   polp4_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 4, a to n
 XNpoln4x  poln4_x  poln4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln4x  poln4_x  poln4_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln4t  poln4    poln4_x  vss vss sg13_lv_nmos w=0.5u  l=0.13u
 XPpoln4t  poln4    poln4_x  vdd vdd sg13_lv_pmos w=1u    l=0.13u
-XNpoln4c  poln4b   poln4    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln4c  poln4b   poln4    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln4c  poln4b   poln4_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln4c  poln4b   poln4_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 3, a to p
 XNpolp3x  polp3_x  polp3_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp3x  polp3_x  polp3_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp3t  polp3    polp3_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp3t  polp3    polp3_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp3c  polp3b   polp3    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp3c  polp3b   polp3    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp3c  polp3b   polp3_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp3c  polp3b   polp3_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 3, a to n
 XNpoln3x  poln3_x  poln3_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln3x  poln3_x  poln3_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln3t  poln3    poln3_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln3t  poln3    poln3_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln3c  poln3b   poln3    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln3c  poln3b   poln3    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln3c  poln3b   poln3_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln3c  poln3b   poln3_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 2, a to p
 XNpolp2x  polp2_x  polp2_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp2x  polp2_x  polp2_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp2t  polp2    polp2_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp2t  polp2    polp2_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp2c  polp2b   polp2    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp2c  polp2b   polp2    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp2c  polp2b   polp2_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp2c  polp2b   polp2_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 2, a to n
 XNpoln2x  poln2_x  poln2_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln2x  poln2_x  poln2_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln2t  poln2    poln2_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln2t  poln2    poln2_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln2c  poln2b   poln2    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln2c  poln2b   poln2    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln2c  poln2b   poln2_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln2c  poln2b   poln2_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 1, a to p
 XNpolp1x  polp1_x  polp1_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp1x  polp1_x  polp1_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp1t  polp1    polp1_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp1t  polp1    polp1_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp1c  polp1b   polp1    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp1c  polp1b   polp1    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp1c  polp1b   polp1_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp1c  polp1b   polp1_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 1, a to n
 XNpoln1x  poln1_x  poln1_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln1x  poln1_x  poln1_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln1t  poln1    poln1_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln1t  poln1    poln1_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln1c  poln1b   poln1    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln1c  poln1b   poln1    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln1c  poln1b   poln1_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln1c  poln1b   poln1_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 0, a to p
 XNpolp0x  polp0_x  polp0_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp0x  polp0_x  polp0_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpolp0t  polp0    polp0_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpolp0t  polp0    polp0_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpolp0c  polp0b   polp0    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpolp0c  polp0b   polp0    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpolp0c  polp0b   polp0_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpolp0c  polp0b   polp0_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 * bit 0, a to n
 XNpoln0x  poln0_x  poln0_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln0x  poln0_x  poln0_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 XNpoln0t  poln0    poln0_x  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XPpoln0t  poln0    poln0_x  vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
-XNpoln0c  poln0b   poln0    vss vss sg13_lv_nmos w=0.3u  l=0.13u
-XPpoln0c  poln0b   poln0    vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
+XNpoln0c  poln0b   poln0_in vss vss sg13_lv_nmos w=0.3u  l=0.13u
+XPpoln0c  poln0b   poln0_in vdd vdd sg13_lv_pmos w=0.6u  l=0.13u
 
 .ends array_driver

@@ -453,12 +453,46 @@ from the array bench:
      - 0.28 LSB
      - 0.31 LSB
      - 0.23 LSB
+   * - common-centroid columns, fixed plate parts within 0.1 fF
+     - 0.13 LSB
+     - 0.23 LSB
+     - 0.24 LSB
+   * - the same, short columns' control lines over the top, Cs ring,
+       bus pitch 1 um
+     - 0.22 LSB
+     - 0.30 LSB
+     - 0.36 LSB
+   * - the same, feed cells with a tail of control lines beside P and N
+     - 0.16 LSB
+     - 0.25 LSB
+     - 0.28 LSB
+   * - the same, every complement driven from the channel input
+     - 0.16 LSB
+     - 0.20 LSB
+     - 0.28 LSB
 
-Bit 7 weighs 0.14 to 0.20 LSB more than its 128 LSB at typical and
-fast, and the plates of bit 0 carry about 0.4 fF more than the others a
-unit. At slow the sharing of bits 7 and 6 settles with a time constant near
-1.1 ns, which leaves part of a residue at the next decision. Neither cause
-has been removed.
+On the unit cells with their columns side by side, bit 7 weighed 0.14 to
+0.20 LSB more than its 128 LSB at typical and fast, and the plates of bit 0
+carried about 0.4 fF more than the others a unit. The common-centroid
+array removes both (entry 29). Each connecting bit injects a charge through
+the coupling of its control lines to P and N, in proportion to the bit, and
+the short columns first lacked the part of it that a whole column gets
+where its lines run beside P and N below the grid, so bits 3 to 0 came out
+up to 0.08 LSB heavy. A tail of the same run in the top feed cell restores
+it in proportion to the bit.
+
+At slow, bit 7 shares with a time constant near 1.35 ns, and 8.3 ns after
+it connects about 0.46 mV of its step is still left at the next decision
+(scratch transient of the array bench). Driving every complement from the
+channel input took half a ns of the delay, and bit 7's error at slow fell
+from -0.16 to -0.11 LSB. On the schematic, which carries no wire load, the
+same change moved bit 7 at fast from -0.18 to -0.37 LSB and the worst
+carry there from -0.47 to -0.97 LSB (-0.18 to -0.32 LSB at typical); the
+extracted array, whose bit 7 control lines carry 0.3 to 0.5 pF of wire, did not
+move at typical or fast. The cause on the schematic has not been found. A further cut of the time constant
+needs about a quarter more switch width on every bit, which would add an
+estimated 2.5 uA of supply at typical where 1.9 uA is left, or a later
+comparator strobe, which changes the frame. The fast corner misses by 0.03 LSB at code 255.
 
 29 Plate wiring of the common-centroid array
 ============================================

@@ -495,6 +495,26 @@ def grid(x):
     return round(x / 0.005) * 0.005
 
 
+def tie_stub(lay, plate, xc, y):
+    """A column's plate strap from the top of the grid up to its tie at y."""
+    if plate == "a":
+        lay.metal(6, xc - 0.82, GRID_H, xc + 0.82, y + 0.82)
+        lay.topvia1(xc, y, pad=False)
+    else:
+        lay.metal(5, xc - 0.2, GRID_H, xc + 0.2, y + TIE_W / 2)
+        lay.via(4, xc, y)
+
+
+def vss_line(lay, level, x0, x1, y, x_drop):
+    """A vss line beside a tie, dropped on Metal3 to a vss track at x_drop."""
+    lay.metal(level, x0, y - TIE_W / 2, x1, y + TIE_W / 2)
+    if level == 5:
+        lay.via(4, x_drop, y)
+        lay.metal(4, x_drop - 0.2, y - 0.2, x_drop + 0.2, y + 0.2)
+    lay.via(3, x_drop, y)
+    lay.metal(3, x_drop - TRACK_W / 2, GRID_H - 0.3, x_drop + TRACK_W / 2, y)
+
+
 def draw_ties(lay):
     """Each column's plate straps run on up to its bit's rows: plate a on
     TopMetal1, plate b on Metal5. Each tie runs on past its bit's outer
@@ -513,7 +533,7 @@ def draw_ties(lay):
         length = {k: len(columns[k]) * (row[k] - GRID_H) + columns[k][-1] - columns[k][0] for k in row}
         per_unit = length[7] / 2 ** 7
 
-        # short columns: rows of their own, outwards, clear of bit 7's
+        # short columns: ties of their own, outwards, clear of bit 7's
         short_row = GRID_H + (TIE_SHORT_B if plate == "b" else TIE_SHORT_A)
         for k in (0, 1, 2, 3):
             x = columns[k][0]
@@ -527,22 +547,12 @@ def draw_ties(lay):
                 extra = 0.0
             x0, x1 = (xc - extra, xc) if x < GRID_W / 2 else (xc, xc + extra)
             lay.metal(level, x0, short_row - h, x1, short_row + h)
-            if plate == "a":
-                lay.metal(6, xc - 0.82, GRID_H, xc + 0.82, short_row + 0.82)
-                lay.topvia1(xc, short_row, pad=False)
-            else:
-                lay.metal(5, xc - 0.2, GRID_H, xc + 0.2, short_row + h)
-                lay.via(4, xc, short_row)
+            tie_stub(lay, plate, xc, short_row)
+            if plate == "b":
                 lay.metal(4, xc - 0.2, short_row - 0.2, xc + 0.2, short_row + 0.2)
             x_drop = x + TRACKS["vss"]
             for side in (-1, 1):
-                y = short_row + side * pitch
-                lay.metal(level, min(x0, x_drop) - 0.5, y - h, x1 + 0.5, y + h)
-                if level == 5:
-                    lay.via(4, x_drop, y)
-                    lay.metal(4, x_drop - 0.2, y - 0.2, x_drop + 0.2, y + 0.2)
-                lay.via(3, x_drop, y)
-                lay.metal(3, x_drop - TRACK_W / 2, GRID_H - 0.3, x_drop + TRACK_W / 2, y)
+                vss_line(lay, level, min(x0, x_drop) - 0.5, x1 + 0.5, short_row + side * pitch, x_drop)
 
         span = {}
         for k, y in row.items():
@@ -551,13 +561,7 @@ def draw_ties(lay):
             span[k] = (xs[0] + x_stub - extension, xs[-1] + x_stub + extension)
             lay.metal(level, span[k][0], y - h, span[k][1], y + h)
             for x in xs:
-                xc = x + x_stub
-                if plate == "a":
-                    lay.metal(6, xc - 0.82, GRID_H, xc + 0.82, y + 0.82)
-                    lay.topvia1(xc, y, pad=False)
-                else:
-                    lay.metal(5, xc - 0.2, GRID_H, xc + 0.2, y + h)
-                    lay.via(4, xc, y)
+                tie_stub(lay, plate, x + x_stub, y)
 
         # vss lines between the rows, each as long as the outer of its two
         # ties, dropped on Metal3 to a vss track of the outer bit
@@ -568,12 +572,7 @@ def draw_ties(lay):
                 lines.append((y - pitch, span[4], span[4], 4))
             for y_line, (x0, x1), (x2, x3), bit in lines:
                 x_drop = columns[bit][0] + TRACKS["vss"]
-                lay.metal(level, min(x0, x2, x_drop) - 0.5, y_line - h, max(x1, x3) + 0.5, y_line + h)
-                if level == 5:
-                    lay.via(4, x_drop, y_line)
-                    lay.metal(4, x_drop - 0.2, y_line - 0.2, x_drop + 0.2, y_line + 0.2)
-                lay.via(3, x_drop, y_line)
-                lay.metal(3, x_drop - TRACK_W / 2, GRID_H - 0.3, x_drop + TRACK_W / 2, y_line)
+                vss_line(lay, level, min(x0, x2, x_drop) - 0.5, max(x1, x3) + 0.5, y_line, x_drop)
 
 
 # ------------------------------------------------------------------------------

@@ -46,31 +46,31 @@ The logic's ports are given in the table below. pre[k] precharges both plates of
 
 ## 2 Results
 
-The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit 5e7b92a (2026-12-20; only documents and comments changed after it), which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
+The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit 8e038c7 (2026-12-20; only documents changed after it), which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Corners run | Netlist |
 |---|---|---|---|---|
-| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 54.12 dB | typical | extracted cdac |
-| function: SNDR, near-Nyquist sine | at least 47 dB | 53.39 dB slow, 54.12 dB typical, 54.12 dB fast | all three | extracted cdac |
+| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 55.53 dB | typical | extracted cdac |
+| function: SNDR, near-Nyquist sine | at least 47 dB | 54.30 dB slow, 55.53 dB typical, 56.31 dB fast | all three | extracted cdac |
 | wakeup: first conversion after enable against the steady code | at most 1 LSB | 0 LSB at every corner | all three | extracted cdac |
-| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.71 LSB slow, 0.43 typical, 0.57 fast | all three | extracted cdac |
-| linearity_mismatch: the same, three fixed-seed mismatch samples | at most 2 LSB | 0.57, 0.86 and 0.86 LSB | slow | extracted cdac |
-| full_scale: full scale against the design ratio to VREF | within 3 % | +0.29 % slow, -0.12 % typical, -1.34 % fast | all three | extracted cdac |
+| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.43 LSB at every corner | all three | extracted cdac |
+| linearity_mismatch: the same, three fixed-seed mismatch samples | at most 2 LSB | 0.43, 0.43 and 0.43 LSB | slow | extracted cdac |
+| full_scale: full scale against the design ratio to VREF | within 3 % | -0.12 % slow, -0.53 % typical, -1.74 % fast | all three | extracted cdac |
 | comparator_delay: 0.5 mV resolved | at most 5 ns | 2.27 ns | slow | schematic with wire loads |
-| powerdown_current: analog core with en low | at most 1 uA | 0.433 uA | fast | extracted cdac |
-| supply_current: analog supply at 5 MS/s | at most 50 uA | 47.9 uA | typical | extracted cdac |
-| array_full_scale (drawn array alone, signoff/cdac.toml) | within 3 % | +0.41 % slow, -0.19 % typical, -1.24 % fast | all three | extracted cdac |
+| powerdown_current: analog core with en low | at most 1 uA | 0.431 uA | fast | extracted cdac |
+| supply_current: analog supply at 5 MS/s | at most 50 uA | 48.1 uA | typical | extracted cdac |
+| array_full_scale (drawn array alone, signoff/cdac.toml) | within 3 % | -0.01 % slow, -0.64 % typical, -1.70 % fast | all three | extracted cdac |
 | comparator_offset (project): offset sigma, 20 fixed-seed samples | at most 1 mV | 0.938 mV | slow | schematic |
-| bootstrap_vgs, bootstrap_vgd, bootstrap_vds (project): largest device voltage | at most 1.65 V | 1.41, 1.43 and 1.48 V | all three | schematic |
-| bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.159 V | all three | schematic |
-| linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.57 LSB at worst (fast, 0.65 V) | slow, fast | extracted cdac |
-| supply_current_corners (project, stretch) | at most 50 uA | 40.0 uA slow, 47.9 typical, 57.7 fast (missed at fast) | all three | extracted cdac |
+| bootstrap_vgs, bootstrap_vgd, bootstrap_vds (project): largest device voltage | at most 1.65 V | 1.41, 1.43 and 1.49 V | all three | schematic |
+| bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.160 V | all three | schematic |
+| linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.86 LSB at worst (fast, 0.55 V) | slow, fast | extracted cdac |
+| supply_current_corners (project, stretch) | at most 50 uA | 40.2 uA slow, 48.1 typical, 58.0 fast (missed at fast) | all three | extracted cdac |
 | sndr, sndr_stretch, dnl_stretch, model_agreement | model rows | not measured, the model is not built yet (open) | | |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | logic rows | not measured, not built yet (open) | | |
 
 The 1.65 V limit of the bootstrap rows is the SG13G2 Process Specification's rating of |VGS| for the thin-oxide devices (sections 2.1 and 2.2), held to gate-drain and drain-source as well. The kit rates no forward bias, and -0.2 V is where a junction passes under 25 pA per um on the fast models at 85 C.
 
-The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 14.7 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 829 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.041 LSB of the steady one at every corner. The sine bench finds at least 7.95 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.37 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
+The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 964 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.93 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.32 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
 
 ### 2.1 Comparator offset
 
@@ -78,49 +78,57 @@ The offset bench finds the comparator's trip point by bisection at the first dec
 
 ### 2.2 Drawn array
 
-The cdac is drawn from identical 12 x 8 um unit cells, each one 2 x 2 um reference capacitor over its own two-finger share of its bit's eleven switches, so a bit is exactly 2^k unit cells and every plate net scales with the bit. Each cell is its own mirror image with P and N exchanged. Cs (40 units of 8 x 8 um and 56 trim units of 2 x 2 um a side) stands either side of the grid. The cell passes KLayout DRC and LVS through signoff, and its area is 48,421 um2. doc/cdac_layout.png shows it (made by `python3 layout/plot.py build/gds/cdac.gds doc/cdac_layout.png`).
+The cdac is drawn from identical 12 x 8 um unit cells, each one 2 x 2 um reference capacitor over its own two-finger share of its bit's eleven switches, so a bit is exactly 2^k unit cells. Each cell is its own mirror image with P and N exchanged. The cells stand in a grid of 19 columns and 16 rows, shown in doc/cdac_layout.png (made by `python3 layout/plot.py build/gds/cdac.gds doc/cdac_layout.png`).
 
-The extraction (`make layout`, capacitance only, fingers merged) gives the plate-net capacitance below, the sum of every parasitic capacitor on the net. A least-squares fit over bits 0 to 7 gives 8.26 fF a unit and 0.42 fF fixed on plate a, and 7.77 fF a unit and -0.33 fF on plate b. P carries 1862 fF and N 1867 fF.
+- Bits 7 to 4 fill 15 whole columns nested about bit 4's column in the middle (7 7 7 7 6 6 5 4 5 6 6 7 7 7 7), so each of them has its centroid at the centre of the grid.
+- Bits 3 to 0 stand at the top of four short columns at the sides (3 and 1 on the left, 0 and 2 on the right), over feed cells that carry P, N, vss and vref. A column carries the control lines of one bit only, so these bits cannot share the middle, and their control lines leave over the top of the grid. Bit 3, the largest of them, has its centroid 108 um to the side of the centre and 32 um above it.
+- Each column's plate straps run up over the grid to its bit's ties, plate b on Metal4 and plate a on Metal5, inner bits lowest, so no tie crosses another bit's column. A vss line runs either side of every tie, and vss on TopMetal1 runs between neighbouring columns, so plates of different bits do not couple.
+- Each tie runs on past its bit's outer columns until the bit carries as much strap and tie a unit as bit 7, with lengths trimmed once from the extraction.
+- Cs (40 units of 8 x 8 um a side) stands in two blocks of alternate P and N columns either side of the grid, the right block the mirror image of the left, so Cs_P and Cs_N share the grid's centre line. Each block has a ring of dummy units on vss, and the 56 trim units of 2 x 2 um a side stand in the channel to the right of the grid.
+
+The plan put each switch in a row along the grid's edge. The drawn array gives each unit its own share of the switches instead, because the switch row's wiring left 22 to 27 fF on each plate net that did not scale with the bit (doc/failures.rst, entries 22 and 29 record the cuts). The cell passes KLayout DRC and LVS through signoff, and its area is 67,179 um2.
+
+The extraction (`make layout`, capacitance only, fingers merged) gives the plate-net capacitance below, the sum of every parasitic capacitor on the net. A least-squares fit over bits 0 to 7 gives 8.958 fF a unit and -0.03 fF fixed on plate a, and 8.242 fF a unit and +0.03 fF fixed on plate b, against a budget of 0.3 fF a net. P carries 2036 fF and N 2035 fF.
 
 | Bit | 0 | 1 | 2 | 3 | 4 | 5 | 6 | 7 |
 |---|---|---|---|---|---|---|---|---|
-| plate a, fF a unit | 8.50 | 8.37 | 8.32 | 8.31 | 8.29 | 8.28 | 8.27 | 8.26 |
-| plate b, fF a unit | 7.77 | 7.74 | 7.73 | 7.73 | 7.73 | 7.75 | 7.76 | 7.77 |
+| plate a, fF a unit | 9.06 | 8.90 | 8.96 | 8.97 | 8.95 | 8.95 | 8.96 | 8.96 |
+| plate b, fF a unit | 8.25 | 8.25 | 8.26 | 8.26 | 8.24 | 8.24 | 8.24 | 8.24 |
 
 The array bench drives the extracted cdac with its array driver, comparator and bootstrap loads through forced polarity sequences, with every bit shared after its real wait, and finds each threshold from a pair of runs 2 LSB apart. Its figures in the same run are given below, in LSB of the array's own full scale.
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
-| weight error of bit 7 | +0.01 | +0.20 | +0.14 |
-| weight error of bit 6 | +0.18 | +0.02 | +0.03 |
-| weight errors of bits 5 to 0 | -0.04 to -0.02 | -0.05 to -0.02 | -0.04 to 0.00 |
-| DNL at codes 63/64 | 0.07 / 0.13 | 0.06 / 0.16 | 0.05 / 0.18 |
-| DNL at codes 127/128 | 0.28 / 0.05 | 0.11 / 0.24 | 0.06 / 0.23 |
-| DNL at codes 255/256 | 0.21 / 0.26 | 0.23 / 0.28 | 0.06 / 0.12 |
-| DNL at codes 383/384 | 0.02 / 0.31 | 0.22 / 0.14 | 0.20 / 0.09 |
-| full_scale_error_pct | +0.41 | -0.19 | -1.24 |
+| weight error of bit 7 | -0.11 | +0.05 | -0.02 |
+| weight error of bit 6 | +0.11 | -0.04 | -0.05 |
+| weight errors of bits 5 to 0 | -0.03 to +0.02 | -0.04 to +0.02 | -0.03 to +0.04 |
+| DNL at codes 63/64 | -0.11 / -0.08 | -0.16 / -0.08 | -0.21 / -0.12 |
+| DNL at codes 127/128 | +0.04 / -0.18 | -0.14 / -0.04 | -0.24 / -0.09 |
+| DNL at codes 255/256 | -0.05 / -0.01 | -0.07 / -0.02 | -0.28 / -0.22 |
+| DNL at codes 383/384 | -0.20 / +0.06 | -0.06 / -0.12 | -0.11 / -0.21 |
+| full_scale_error_pct | -0.01 | -0.64 | -1.70 |
 
-The array was meant to hold every major-carry DNL within 0.25 LSB, and it misses by up to 0.06 LSB at slow and 0.03 LSB at typical. The attempts are recorded in doc/failures.rst.
+The array is meant to hold every major-carry DNL within 0.25 LSB. It does at slow and typical, and misses at fast by 0.03 LSB (code 255). SCHEMATIC_SENTENCE At slow, bit 7 shares with a time constant of about 1.35 ns and leaves about 0.46 mV of its step at the next decision (scratch transient of the array bench at slow). The attempts are recorded in doc/failures.rst, entries 20, 28 and 29.
 
 ### 2.3 Crossings of the ranges
 
-Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at 1.08 V and at 1.32 V, 85 C; ff at 1.08 V, 85 C and -20 C; ss transistors at 1.08 V, -20 C with the passives at bcs; ff transistors at 1.32 V, 85 C with the passives at wcs. Nothing stopped working and no row was missed there, so no crossing is a row of its own. The worst figures across the six crossings are given below. The array and dc8 runs used the design as committed here; the bootstrap, resolve and offset runs used the same bootstrap and comparator before the cdac was drawn, so the bootstrap bench's cdac load was then its schematic with wire loads.
+Each block's shortest bench was run once outside CI at the crossings of the specification's ranges: ss at 1.08 V and at 1.32 V, 85 C; ff at 1.08 V, 85 C and -20 C; ss transistors at 1.08 V, -20 C with the passives at bcs; ff transistors at 1.32 V, 85 C with the passives at wcs. Nothing stopped working and no row was missed there, so no crossing is a row of its own. The worst figures across the six crossings are given below. The array and dc8 runs used commit 8e038c7 (`signoff sim` with a scratch configuration of the six crossings, extracted cdac); the bootstrap, resolve and offset runs used the same bootstrap and comparator before the cdac was drawn, so the bootstrap bench's cdac load was then its schematic with wire loads.
 
 | Bench | Worst at the crossings | Netlist |
 |---|---|---|
 | bootstrap | vgs 1.41 V, vgd 1.46 V, vds 1.54 V, junction -0.153 V | schematic, cdac schematic as load |
 | resolve | 2.35 ns (ss, 1.08 V, 85 C) | schematic |
 | offset, nominal | within 0.02 mV of zero | schematic |
-| array | carry DNL 0.29 LSB, full scale -1.98 % to +1.50 % | extracted cdac |
-| dc8 | endpoint error 0.86 LSB, full scale -1.94 % to +1.54 % | extracted cdac |
+| array | carry DNL -0.32 LSB (ff, 1.08 V, 85 C), full scale -2.37 % to +0.98 % | extracted cdac |
+| dc8 | endpoint error 0.72 LSB, full scale -2.53 % to +1.12 % | extracted cdac |
 
 ### 2.4 Input common mode
 
-The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that range gives at most 0.57 LSB at slow and fast (row linearity_common_mode), so the measured range is at least 0.55 to 0.65 V. Outside it the comparator may not fire and codes are unspecified, but nothing sticks. `make cm-recovery` converts at 0.30 V common mode and then twice at 0.60 V, and prints the difference of the two later codes: 0 LSB at slow and at typical (`signoff sim ... cm_recovery --corner slow,typical`, extracted cdac, outside CI), with codes of 319 at 0.30 V and 319 and 319 at 0.60 V at both corners.
+The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that range gives at most 0.86 LSB at slow and fast (row linearity_common_mode), so the measured range is at least 0.55 to 0.65 V. Outside it the comparator may not fire and codes are unspecified, but nothing sticks. `make cm-recovery` converts at 0.30 V common mode and then twice at 0.60 V, and prints the difference of the two later codes: 0 LSB at slow and at typical (`signoff sim ... cm_recovery --corner slow,typical` at commit 8e038c7, extracted cdac, outside CI), with codes of 319 at 0.30 V and then 319 and 319 at 0.60 V at slow, and 319, then 320 and 320, at typical.
 
 ### 2.5 Run time
 
-CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim`, with a sign-off run sharing the machine): 96.6 s on the extracted cdac against 74.5 s with `--schematic` (the cdac schematic without wire loads), so about 21 s and 16 s a conversion. The whole of `.ci/run` took 18.1 minutes in the run above, with other simulations sharing the 8 cores, and 17.2 minutes in a second clean-clone run on its own, of commit 86cb234, which gave the same figures; an earlier run of commit 8675325, before the converter benches held their time step to 0.2 ns, took 12.5 minutes but lost two fast runs. The longest item was the drawn array's spec check, three array benches in 862 to 900 s of wall time on two cores, beside the converter's 910 to 976 s on six. KLayout DRC of the array took 47 to 426 s on one thread in these runs.
+CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Array benches run side by side here on the earlier array's extraction and on the present one kept the same pace, so the difference is the machine's. The whole of `.ci/run` took 25.8 minutes in the run above, on its own on the 8 cores. The longest items were the three sine runs, 957 to 967 s each, and the drawn array's spec check, three array benches in 1290 s of wall time on two cores, beside the converter's 1391 s on six. KLayout DRC of the array took 89 s on one thread.
 
 
 ## 3 Build and sign-off
@@ -153,7 +161,7 @@ The tests hold the measurement code (code extraction, endpoint fit, FFT SNDR, sw
 
 ## 5 Open items
 
-Every item that is not met or not built yet stands in signoff/pending, which `.ci/run` prints. In short, the Python model of the converter (rows sndr, model_agreement and the two stretch rows), the logic bench, the reset test and the OpenROAD flow of the control logic, the planted fault that moves a model figure, the planted logic fault and the datasheet are not built yet. The drawn array stands each bit's unit cells in columns side by side rather than in a common-centroid arrangement, and plate a carries 0.42 fF that does not scale with the bit, against a budget of 0.3 fF. The supply current exceeds 50 uA at fast (57.7 uA), where no row holds it.
+Every item that is not met or not built yet stands in signoff/pending, which `.ci/run` prints. In short, the Python model of the converter (rows sndr, model_agreement and the two stretch rows), the logic bench, the reset test and the OpenROAD flow of the control logic, the planted fault that moves a model figure, the planted logic fault and the datasheet are not built yet. The supply current exceeds 50 uA at fast (58.0 uA), where no row holds it, and the drawn array's major-carry DNL misses its 0.25 LSB target at fast by 0.03 LSB (section 2.2).
 
 ## 6 Documents
 
