@@ -491,7 +491,8 @@ XC0_0 a0 b0 cap_cmim w=2u l=2u
 
 * 40 units of 8 x 8 um (15.39 Cu each) and 56 trim units of 2 x 2 um a side,
 * 671.6 Cu. The trim count sets the full scale at typical on the extracted
-* array: 56 units gave -0.19 % in the array bench and 63 units -0.87 %.
+* array: on an earlier drawn array 56 units gave -0.19 % in the array bench
+* and 63 units -0.87 %, and on the present one 56 units give -0.64 %.
 
 XCsp0 p vss cap_cmim w=8u l=8u
 XCsp1 p vss cap_cmim w=8u l=8u

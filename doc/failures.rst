@@ -550,5 +550,6 @@ The Cs blocks were mirrored about the grid's centre line, so that Cs_P and
 Cs_N have one centroid, and each gained a ring of dummy units on vss. The
 ring first left N 16 fF above P, because the n risers outside the blocks
 no longer stood beside an n column. They now run over the outer dummy
-column, and a p stripe of the same length over the inner one: P carries
-2088 fF and N 2086 fF.
+column, and a p stripe of the same length over the inner one. With the
+buses below the grid at 1 um pitch as well, which cut the control lines'
+wire by 2.5 %, P carries 2036 fF and N 2035 fF.

@@ -46,7 +46,7 @@ The logic's ports are given in the table below. pre[k] precharges both plates of
 
 ## 2 Results
 
-The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit 8e038c7 (2026-12-20; only documents changed after it), which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
+The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit e9c93b8 (2026-12-20; only documents and comments changed after it), which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Corners run | Netlist |
 |---|---|---|---|---|
@@ -63,14 +63,14 @@ The table below holds every row of the specification and the project's own rows.
 | comparator_offset (project): offset sigma, 20 fixed-seed samples | at most 1 mV | 0.938 mV | slow | schematic |
 | bootstrap_vgs, bootstrap_vgd, bootstrap_vds (project): largest device voltage | at most 1.65 V | 1.41, 1.43 and 1.49 V | all three | schematic |
 | bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.160 V | all three | schematic |
-| linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.86 LSB at worst (fast, 0.55 V) | slow, fast | extracted cdac |
+| linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.71 LSB at worst (fast, 0.65 V) | slow, fast | extracted cdac |
 | supply_current_corners (project, stretch) | at most 50 uA | 40.2 uA slow, 48.1 typical, 58.0 fast (missed at fast) | all three | extracted cdac |
 | sndr, sndr_stretch, dnl_stretch, model_agreement | model rows | not measured, the model is not built yet (open) | | |
 | logic_bench, logic_reset, setup_slack, hold_slack, route_violations | logic rows | not measured, not built yet (open) | | |
 
 The 1.65 V limit of the bootstrap rows is the SG13G2 Process Specification's rating of |VGS| for the thin-oxide devices (sections 2.1 and 2.2), held to gate-drain and drain-source as well. The kit rates no forward bias, and -0.2 V is where a junction passes under 25 pA per um on the fast models at 85 C.
 
-The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 964 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.93 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.32 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
+The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 1110 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.91 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.32 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
 
 ### 2.1 Comparator offset
 
@@ -101,14 +101,14 @@ The array bench drives the extracted cdac with its array driver, comparator and 
 |---|---|---|---|
 | weight error of bit 7 | -0.11 | +0.05 | -0.02 |
 | weight error of bit 6 | +0.11 | -0.04 | -0.05 |
-| weight errors of bits 5 to 0 | -0.03 to +0.02 | -0.04 to +0.02 | -0.03 to +0.04 |
-| DNL at codes 63/64 | -0.11 / -0.08 | -0.16 / -0.08 | -0.21 / -0.12 |
-| DNL at codes 127/128 | +0.04 / -0.18 | -0.14 / -0.04 | -0.24 / -0.09 |
+| weight errors of bits 5 to 0 | -0.03 to +0.02 | -0.04 to +0.02 | -0.02 to +0.05 |
+| DNL at codes 63/64 | -0.11 / -0.08 | -0.16 / -0.08 | -0.21 / -0.11 |
+| DNL at codes 127/128 | +0.04 / -0.18 | -0.14 / -0.04 | -0.25 / -0.08 |
 | DNL at codes 255/256 | -0.05 / -0.01 | -0.07 / -0.02 | -0.28 / -0.22 |
-| DNL at codes 383/384 | -0.20 / +0.06 | -0.06 / -0.12 | -0.11 / -0.21 |
+| DNL at codes 383/384 | -0.20 / +0.06 | -0.06 / -0.12 | -0.12 / -0.22 |
 | full_scale_error_pct | -0.01 | -0.64 | -1.70 |
 
-The array is meant to hold every major-carry DNL within 0.25 LSB. It does at slow and typical, and misses at fast by 0.03 LSB (code 255). SCHEMATIC_SENTENCE At slow, bit 7 shares with a time constant of about 1.35 ns and leaves about 0.46 mV of its step at the next decision (scratch transient of the array bench at slow). The attempts are recorded in doc/failures.rst, entries 20, 28 and 29.
+The array is meant to hold every major-carry DNL within 0.25 LSB. It does at slow and typical, and misses at fast by 0.03 LSB (code 255). The schematic, which carries no wire load, gives -0.32 LSB at typical, -0.19 LSB at slow and -0.97 LSB at fast in the same bench (scratch run at commit e9c93b8, `signoff sim signoff/cdac.toml array --schematic`); what is known of the difference is in doc/failures.rst, entry 28. At slow, bit 7 shares with a time constant of about 1.35 ns and leaves about 0.46 mV of its step at the next decision (scratch transient of the array bench at slow). The attempts are recorded in doc/failures.rst, entries 20, 28 and 29.
 
 ### 2.3 Crossings of the ranges
 
@@ -124,11 +124,11 @@ Each block's shortest bench was run once outside CI at the crossings of the spec
 
 ### 2.4 Input common mode
 
-The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that range gives at most 0.86 LSB at slow and fast (row linearity_common_mode), so the measured range is at least 0.55 to 0.65 V. Outside it the comparator may not fire and codes are unspecified, but nothing sticks. `make cm-recovery` converts at 0.30 V common mode and then twice at 0.60 V, and prints the difference of the two later codes: 0 LSB at slow and at typical (`signoff sim ... cm_recovery --corner slow,typical` at commit 8e038c7, extracted cdac, outside CI), with codes of 319 at 0.30 V and then 319 and 319 at 0.60 V at slow, and 319, then 320 and 320, at typical.
+The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that range gives at most 0.71 LSB at slow and fast (row linearity_common_mode), so the measured range is at least 0.55 to 0.65 V. Outside it the comparator may not fire and codes are unspecified, but nothing sticks. `make cm-recovery` converts at 0.30 V common mode and then twice at 0.60 V, and prints the difference of the two later codes: 0 LSB at slow and at typical (`signoff sim ... cm_recovery --corner slow,typical` at commit 8e038c7, extracted cdac, outside CI), with codes of 319 at 0.30 V and then 319 and 319 at 0.60 V at slow, and 319, then 320 and 320, at typical.
 
 ### 2.5 Run time
 
-CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Array benches run side by side here on the earlier array's extraction and on the present one kept the same pace, so the difference is the machine's. The whole of `.ci/run` took 25.8 minutes in the run above, on its own on the 8 cores. The longest items were the three sine runs, 957 to 967 s each, and the drawn array's spec check, three array benches in 1290 s of wall time on two cores, beside the converter's 1391 s on six. KLayout DRC of the array took 89 s on one thread.
+CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Array benches run side by side here on the earlier array's extraction and on the present one kept the same pace, so the difference is the machine's. The whole of `.ci/run` took 29.9 minutes in the run above, on its own on the 8 cores, and 25.8 minutes for commit 8e038c7, which drove the complements of bits 4 to 0 from the true output and ran the same benches; the margin to 30 minutes is thin on this machine. Writing the MIM units of each bit and each side of Cs as one device in the simulated netlist, with the same area and perimeter, took only 7 % off the supply bench's CPU time in a scratch run, so it was not kept. The longest items were the three sine runs, 1013 to 1060 s each, and the drawn array's spec check, three array benches in 1474 s of wall time on two cores, beside the converter's 1590 s on six. KLayout DRC of the array took 89 s on one thread.
 
 
 ## 3 Build and sign-off
