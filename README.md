@@ -82,7 +82,7 @@ The cdac is drawn from identical 12 x 8 um unit cells, each one 2 x 2 um referen
 
 - Bits 7 to 4 fill 15 whole columns nested about bit 4's column in the middle (7 7 7 7 6 6 5 4 5 6 6 7 7 7 7), so each of them has its centroid at the centre of the grid.
 - Bits 3 to 0 stand at the top of four short columns at the sides (3 and 1 on the left, 0 and 2 on the right), over feed cells that carry P, N, vss and vref. A column carries the control lines of one bit only, so these bits cannot share the middle, and their control lines leave over the top of the grid. Bit 3, the largest of them, has its centroid 108 um to the side of the centre and 32 um above it.
-- Each column's plate straps run up over the grid to its bit's ties, plate b on Metal4 and plate a on Metal5, inner bits lowest, so no tie crosses another bit's column. A vss line runs either side of every tie, and vss on TopMetal1 runs between neighbouring columns, so plates of different bits do not couple.
+- Each column's plate straps run up over the grid to its bit's ties, plate b on Metal4 and plate a on Metal5, inner bits lowest, so no tie crosses another bit's column. A vss line runs either side of every tie, and vss on TopMetal1 runs between neighbouring columns, so plates of different bits couple by about 0.01 fF a pair of neighbouring cells (0.35 fF between bits 4 and 5 in all, against 16 fF between bits 7 and 6 along unshielded ties).
 - Each tie runs on past its bit's outer columns until the bit carries as much strap and tie a unit as bit 7, with lengths trimmed once from the extraction.
 - Cs (40 units of 8 x 8 um a side) stands in two blocks of alternate P and N columns either side of the grid, the right block the mirror image of the left, so Cs_P and Cs_N share the grid's centre line. Each block has a ring of dummy units on vss, and the 56 trim units of 2 x 2 um a side stand in the channel to the right of the grid.
 
@@ -128,7 +128,7 @@ The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that 
 
 ### 2.5 Run time
 
-CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Array benches run side by side here on the earlier array's extraction and on the present one kept the same pace, so the difference is the machine's. The whole of `.ci/run` took 29.9 minutes in the run above, on its own on the 8 cores, and 25.8 minutes for commit 8e038c7, which drove the complements of bits 4 to 0 from the true output and ran the same benches; the margin to 30 minutes is thin on this machine. Writing the MIM units of each bit and each side of Cs as one device in the simulated netlist, with the same area and perimeter, took only 7 % off the supply bench's CPU time in a scratch run, so it was not kept. The longest items were the three sine runs, 1013 to 1060 s each, and the drawn array's spec check, three array benches in 1474 s of wall time on two cores, beside the converter's 1590 s on six. KLayout DRC of the array took 89 s on one thread.
+CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Two array benches at typical, run side by side here on the earlier array's extraction and on the present one, had each finished 14 of their 32 runs after five minutes, so the difference is the machine's. The whole of `.ci/run` took 29.9 minutes in the run above, on its own on the 8 cores, and 25.8 minutes for commit 8e038c7, which drove the complements of bits 4 to 0 from the true output and ran the same benches; the margin to 30 minutes is thin on this machine. Writing the MIM units of each bit and each side of Cs as one device in the simulated netlist, with the same area and perimeter, took only 7 % off the supply bench's CPU time in a scratch run, so it was not kept. The longest items were the three sine runs, 1013 to 1060 s each, and the drawn array's spec check, three array benches in 1474 s of wall time on two cores, beside the converter's 1590 s on six. KLayout DRC of the array took 89 s on one thread.
 
 
 ## 3 Build and sign-off
