@@ -7,10 +7,15 @@
 88 switches in the schematic, which would make every converter bench several
 times slower. Fingers that share gate, bulk, length and both diffusion nets are
 written as one device with ng fingers and the summed width and junctions.
-Dummy MIM units, with both plates on one net, are left out. The other MIM
-units and the parasitic capacitors pass through unchanged."""
+Dummy MIM units, with both plates on one net, are left out. The MIM units of
+one size between the same two nets are written as one device with their summed
+area and perimeter, because each unit's subcircuit adds a node of its own. The
+kit scales a MIM device's mismatch draw with the inverse square root of its
+area, so the merged device draws with the spread of the sum of its units. The
+parasitic capacitors pass through unchanged."""
 
 import argparse
+import math
 import re
 from pathlib import Path
 
@@ -36,11 +41,29 @@ def lines(path):
     return out
 
 
+def merged_mim(count, width, length):
+    """Width and length of one MIM with the area and perimeter of count
+    units of width x length."""
+    area = count * width * length
+    half_perimeter = count * (width + length)
+    root = math.sqrt(half_perimeter ** 2 / 4 - area)
+    return half_perimeter / 2 + root, half_perimeter / 2 - root
+
+
 def merge(path):
     devices, order, rest = {}, [], []
+    mims, mim_order = {}, []
     for line in lines(path):
         words = line.split()
-        if len(words) > 3 and words[3] == "cap_cmim" and words[1] == words[2]:
+        if len(words) > 3 and words[3] == "cap_cmim":
+            if words[1] == words[2]:
+                continue
+            params = dict(word.split("=", 1) for word in words[4:])
+            key = (words[1], words[2], params["w"], params["l"])
+            if key not in mims:
+                mims[key] = 0
+                mim_order.append(key)
+            mims[key] += 1
             continue
         if not words or not words[0].upper().startswith("X") or "sg13_lv_" not in line:
             rest.append(line)
@@ -59,7 +82,7 @@ def merge(path):
         for name in ("w", "ad", "as", "pd", "ps"):
             total[name] += number(params[name])
         total["ng"] += int(params.get("ng", "1"))
-    return devices, order, rest
+    return devices, order, rest, mims, mim_order
 
 
 def main():
@@ -68,9 +91,13 @@ def main():
     parser.add_argument("output")
     args = parser.parse_args()
 
-    devices, order, rest = merge(args.extracted)
+    devices, order, rest, mims, mim_order = merge(args.extracted)
     ends = next(i for i, line in enumerate(rest) if line.lower().startswith(".ends"))
     body = []
+    for n, key in enumerate(mim_order):
+        plus, minus, width, length = key
+        w, l = merged_mim(mims[key], number(width) * 1e6, number(length) * 1e6)
+        body.append(f"XC{n} {plus} {minus} cap_cmim w={w:.6g}u l={l:.6g}u")
     for n, key in enumerate(order):
         model, drain, gate, source, bulk, length = key
         t = devices[key]
