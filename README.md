@@ -46,7 +46,7 @@ The logic's ports are given in the table below. pre[k] precharges both plates of
 
 ## 2 Results
 
-The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit e9c93b8 (2026-12-20; only documents and comments changed after it), which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
+The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit e9c93b8 (2026-12-20). Commit a4e34d1 then wrote the MIM units merged in the simulated netlist (section 2.5); its own clean-clone run gave the same figures within 0.01 LSB, 0.02 uA, 0.001 V and 0.001 %, except linearity_mismatch, whose new draws gave 0.71, 0.43 and 0.43 LSB, and only documents changed after it, which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
 
 | Row | Limit | Figure | Corners run | Netlist |
 |---|---|---|---|---|
@@ -128,7 +128,7 @@ The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that 
 
 ### 2.5 Run time
 
-CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Two array benches at typical, run side by side here on the earlier array's extraction and on the present one, had each finished 14 of their 32 runs after five minutes, so the difference is the machine's. The whole of `.ci/run` took 29.9 minutes in the run above, on its own on the 8 cores, and 25.8 minutes for commit 8e038c7, which drove the complements of bits 4 to 0 from the true output and ran the same benches; the margin to 30 minutes is thin on this machine. Writing the MIM units of each bit and each side of Cs as one device in the simulated netlist, with the same area and perimeter, took only 7 % off the supply bench's CPU time in a scratch run, so it was not kept. The longest items were the three sine runs, 1013 to 1060 s each, and the drawn array's spec check, three array benches in 1474 s of wall time on two cores, beside the converter's 1590 s on six. KLayout DRC of the array took 89 s on one thread.
+CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Two array benches at typical, run side by side here on the earlier array's extraction and on the present one, had each finished 14 of their 32 runs after five minutes, so the difference is the machine's. The whole of `.ci/run` took 29.9 minutes in the run above, on its own on the 8 cores, and 25.8 minutes for commit 8e038c7, which drove the complements of bits 4 to 0 from the true output and ran the same benches; the margin to 30 minutes is thin on this machine. A third clean-clone run, of commit 6fb57ae (documents only after e9c93b8), took 30.3 minutes, over the limit. layout/merge.py now writes the MIM units of each bit and each size on each side of Cs as one device with the same area and perimeter, which removes 435 internal nodes, and the clean-clone run of a4e34d1 took 27.4 minutes (sine runs 910 to 940 s, converter spec check 1429 s, array spec check 1306 s). The longest items were the three sine runs, 1013 to 1060 s each, and the drawn array's spec check, three array benches in 1474 s of wall time on two cores, beside the converter's 1590 s on six. KLayout DRC of the array took 89 s on one thread.
 
 
 ## 3 Build and sign-off
