@@ -6,9 +6,9 @@ PYTHON  ?= python3
 SIGNOFF ?= signoff
 CONFIG  := signoff/siachargeshare.toml
 COSIM   := build/cosim/sar_cosim.so
-RTL     := rtl/sar_cosim.v rtl/sar_control.sv
+RTL     := rtl/sar_cosim.v rtl/sar_control.sv rtl/clock_gate.sv
 
-.PHONY: all build layout tables test signoff sim cm-recovery cosim-smoke clean
+.PHONY: all build layout tables test signoff sim cm-recovery overrange array-carry cosim-smoke clean
 
 all: build
 
@@ -73,6 +73,21 @@ sim: build
 	$(SIGNOFF) sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
+# Control logic
+# ------------------------------------------------------------------------------
+
+.PHONY: logic logic-vcd
+
+# logic bench (Verilator) and reset test (Icarus), in build/logic
+logic:
+	tests/logic/run
+
+# activity of sar_control for the flow's power report, under scope logic_tb.dut
+VCD ?= build/logic/sar_control.vcd
+logic-vcd:
+	tests/logic/run --vcd $(VCD)
+
+# ------------------------------------------------------------------------------
 # Longer runs
 # ------------------------------------------------------------------------------
 
@@ -80,9 +95,36 @@ sim: build
 cm-recovery: build
 	$(SIGNOFF) sim $(CONFIG) cm_recovery --corner $(CORNER) --out build/signoff/cm-recovery
 
+# 110 % of full scale in each sign, at one corner
+overrange: build
+	$(SIGNOFF) sim $(CONFIG) overrange --corner $(CORNER) --out build/signoff/overrange-$(CORNER)
+
+# the array bench with the bit weights and major carries, at one corner
+array-carry: build
+	$(SIGNOFF) sim signoff/cdac.toml array --corner $(CORNER) --at carries=1 \
+	    --out build/signoff/array-carry-$(CORNER)
+
 # the control logic alone through d_cosim, no kit needed
 cosim-smoke: build
 	cd build/cosim && ngspice -b ../../benches/cosim_smoke.sp
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Control logic through the OpenROAD flow
+# ------------------------------------------------------------------------------
+
+FLOW_VCD   ?= build/flow/sar_control.vcd
+FLOW_SCOPE ?= logic_tb/dut
+
+.PHONY: flow flow-power
+
+# routed slack at slow and fast, and violations after detailed routing
+flow:
+	$(PYTHON) flow/flow.py --work build/flow
+
+# power at typical with the activity of the logic bench
+flow-power:
+	$(MAKE) logic-vcd VCD=$(FLOW_VCD)
+	$(PYTHON) flow/flow.py --work build/flow --power $(FLOW_VCD) --scope $(FLOW_SCOPE)

@@ -123,12 +123,21 @@ XPld  load decision vdd vdd  sg13_lv_pmos w=1.12u l=0.13u
 * ------------------------------------------------------------------------------
 
 * Each run is a code's path and a target threshold in LSB from mid-scale,
-* sampled 1 LSB below and 1 LSB above it. The targets cover every threshold
-* of the all-ones path (the bit weights), the major carries at codes 64,
-* 128, 256 and 384, and the end codes 1 and 511.
+* sampled 1 LSB below and 1 LSB above it. Sign-off takes the end codes 1
+* and 511 alone (full scale). With carries = 1 (make array-carry) the
+* targets also cover every threshold of the all-ones path (the bit
+* weights) and the major carries at codes 64, 128, 256 and 384.
+.param carries = 0
+.csparam carries = {carries}
+
 .control
-compose path   values 511 511 511 511 511 511 511   257 255    129      127   385 383  65       63     1
-compose target values 128 192 224 240 248 252 254.5 1   (-1)   (-127.5) (-129) 129 127 (-191.5) (-193) (-254.5)
+if carries > 0
+  compose path   values 511 511 511 511 511 511 511   257 255    129      127   385 383  65       63     1
+  compose target values 128 192 224 240 248 252 254.5 1   (-1)   (-127.5) (-129) 129 127 (-191.5) (-193) (-254.5)
+else
+  compose path   values 511   1
+  compose target values 254.5 (-254.5)
+end
 let lsbv   = 1.6 * @vref[dc] / 512
 let tclkv  = 1 / 60e6
 let tsv    = 30e-9 + 2.5 * tclkv

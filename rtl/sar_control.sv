@@ -17,16 +17,17 @@ module sar_control (
     output logic       valid
 );
 
-    localparam logic [3:0] LAST_CYCLE = 4'd11;
+    localparam logic [3:0] FRAME_CYCLES = 4'd12;
 
     logic       enable_meta;
     logic       enable_sync;
+    logic [3:0] cycles_left;
     logic       running;
-    logic [3:0] cycle;
+    logic       last_cycle;
     logic       frame_start;
     logic       sample_early;
-    logic       sample_late;
     logic       compare_window;
+    logic       result_clk;
 
     // ------------------------------------------------------------------------
     // Enable synchroniser
@@ -58,42 +59,39 @@ module sar_control (
     // Frame counter
     // ------------------------------------------------------------------------
 
+    // cycles_left is 12 in cycle 0 and 1 in cycle 11, so cycle c has
+    // 12 - c left. Zero is the idle state before the first frame.
+    assign running    = cycles_left != 4'd0;
+    assign last_cycle = cycles_left == 4'd1;
+
     // The first frame starts on the edge after enable_sync rises
-    assign frame_start = running ? (cycle == LAST_CYCLE) : enable_sync;
+    assign frame_start = running ? last_cycle : enable_sync;
 
     always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
-            running <= 1'b0;
-            cycle   <= 4'd0;
-        end else if (frame_start) begin
-            running <= 1'b1;
-            cycle   <= 4'd0;
-        end else if (running) begin
-            cycle   <= cycle + 4'd1;
-        end
+        if (!en)
+            cycles_left <= 4'd0;
+        else if (frame_start)
+            cycles_left <= FRAME_CYCLES;
+        else if (running)
+            cycles_left <= cycles_left - 4'd1;
     end
 
     // ------------------------------------------------------------------------
-    // Track and precharge, mid-cycle 0 to start of cycle 3
+    // Track, mid-cycle 0 to start of cycle 3
     // ------------------------------------------------------------------------
 
     always_ff @(posedge clk or negedge en) begin
         if (!en)
             sample_early <= 1'b0;
         else
-            sample_early <= frame_start || (running && cycle < 4'd2);
+            sample_early <= frame_start || cycles_left > 4'd10;
     end
 
-    always_ff @(negedge clk or negedge en) begin
-        if (!en)
-            sample_late <= 1'b0;
-        else
-            sample_late <= sample_early;
-    end
-
-    // Rises on the falling edge and falls on the rising edge, so the two
-    // inputs never change together and the output cannot glitch.
-    assign track = sample_early & sample_late;
+    // pre[7] is high from mid-cycle 0 to mid-cycle 3, so it serves as the
+    // late half of the window. It rises on the falling edge and sample_early
+    // falls on the rising edge, so the two inputs never change together and
+    // the output cannot glitch.
+    assign track = sample_early & pre[7];
 
     // ------------------------------------------------------------------------
     // Precharge of bit k, mid-cycle 0 to mid-cycle 10 - k
@@ -108,7 +106,7 @@ module sar_control (
             pre <= '0;
         end else begin
             for (int k = 0; k < 8; k++)
-                pre[k] <= running && cycle < 4'(10 - k);
+                pre[k] <= cycles_left > 4'(k + 2);
         end
     end
 
@@ -120,7 +118,7 @@ module sar_control (
         if (!en)
             compare_window <= 1'b0;
         else
-            compare_window <= running && cycle >= 4'd2 && cycle < LAST_CYCLE;
+            compare_window <= cycles_left >= 4'd2 && cycles_left <= 4'd10;
     end
 
     // The window only changes just after a rising edge, while ~clk is low.
@@ -132,21 +130,46 @@ module sar_control (
 
     // Capacitor k is connected on the edge that registers b(k+1), which
     // starts cycle 11 - k. poln and polp then hold b8..b1 and its complement.
-    always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
-            poln <= '0;
-            polp <= '0;
-        end else if (frame_start) begin
-            poln <= '0;
-            polp <= '0;
-        end else if (running) begin
-            for (int k = 0; k < 8; k++) begin
-                if (cycle == 4'(10 - k)) begin
-                    poln[k] <= decision;
-                    polp[k] <= ~decision;
+    //
+    // Each half of the array gets a clock only on its four loads and on the
+    // clear that starts the next frame. The first frame after wake-up finds
+    // them cleared by en, so its start needs no clock here.
+    for (genvar half = 0; half < 2; half++) begin : polarity
+        localparam int LOW = 4 * half;
+
+        logic       half_enable;
+        logic       half_clk;
+        logic [3:0] half_poln;
+        logic [3:0] half_polp;
+
+        assign half_enable = last_cycle ||
+                             (cycles_left >= 4'(LOW + 2) && cycles_left <= 4'(LOW + 5));
+
+        clock_gate gate (
+            .clk       (clk),
+            .enable    (half_enable),
+            .gated_clk (half_clk)
+        );
+
+        always_ff @(posedge half_clk or negedge en) begin
+            if (!en) begin
+                half_poln <= '0;
+                half_polp <= '0;
+            end else if (last_cycle) begin
+                half_poln <= '0;
+                half_polp <= '0;
+            end else begin
+                for (int k = 0; k < 4; k++) begin
+                    if (cycles_left == 4'(LOW + k + 2)) begin
+                        half_poln[k] <= decision;
+                        half_polp[k] <= ~decision;
+                    end
                 end
             end
         end
+
+        assign poln[LOW +: 4] = half_poln;
+        assign polp[LOW +: 4] = half_polp;
     end
 
     // ------------------------------------------------------------------------
@@ -156,14 +179,23 @@ module sar_control (
     // Only a whole frame loads data, so the first frame after wake-up gives
     // no word. b8..b1 are taken from poln on the edge that clears it.
     always_ff @(posedge clk or negedge en) begin
-        if (!en) begin
-            data  <= '0;
+        if (!en)
             valid <= 1'b0;
-        end else begin
-            valid <= running && cycle == LAST_CYCLE;
-            if (running && cycle == LAST_CYCLE)
-                data <= {poln, decision};
-        end
+        else
+            valid <= last_cycle;
+    end
+
+    clock_gate result_gate (
+        .clk       (clk),
+        .enable    (last_cycle),
+        .gated_clk (result_clk)
+    );
+
+    always_ff @(posedge result_clk or negedge en) begin
+        if (!en)
+            data <= '0;
+        else
+            data <= {poln, decision};
     end
 
 endmodule

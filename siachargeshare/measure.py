@@ -439,13 +439,15 @@ def code_threshold(runs, code, lsb_v, bits=9):
     return crossing
 
 
-def array_figures(runs, vref, design_ratio=1.60, bits=9):
+def array_figures(runs, vref, design_ratio=1.60, bits=9, carries=True):
     """Bit weights, major-carry DNL and full scale from the array bench's runs.
 
     The LSB is the span from the first to the last transition over its
     2^bits - 2 steps, and full scale is 2^bits LSB, as for the endpoint line.
     Weights are steps of the all-ones path, so bit k's weight is the distance
     from the threshold that decides bit k + 1 to the one that decides bit k.
+    Without carries, only the two end thresholds are needed, and weights
+    and carry DNL are left empty.
     """
     vref = _positive(vref, "vref")
     design_ratio = _positive(design_ratio, "design_ratio")
@@ -463,6 +465,15 @@ def array_figures(runs, vref, design_ratio=1.60, bits=9):
     if lsb <= 0:
         raise MeasureError("the last transition lies below the first")
     ratio = top * lsb / vref
+    if not carries:
+        return ArrayFigures(
+            lsb_v=float(lsb),
+            full_scale_ratio=float(ratio),
+            full_scale_error_pct=float(100 * (ratio / design_ratio - 1)),
+            weights_lsb=(),
+            carry_dnl_lsb={},
+            carry_dnl_worst_lsb=float("nan"),
+        )
 
     weights = tuple((threshold(top - 2 ** bit) - threshold(top - 2 ** (bit + 1))) / lsb
                     for bit in range(bits - 2, -1, -1))

@@ -18,6 +18,7 @@ PRECHARGE   = tuple(f"v(xadc.xcore.pre{bit}_t)" for bit in range(8))
 PRECHARGE_B = tuple(f"v(xadc.xcore.pre{bit}_c)" for bit in range(8))
 DESIGN_RATIO = 1.60
 HOLD_SETTLE  = 5e-9         # after the sampling instant, before bit 7 connects
+ARRAY_END_PATHS = (1, 511)  # paths of the first and last threshold
 
 
 def _environment(name):
@@ -81,10 +82,8 @@ def sine():
                                      (POLARITY[bit], POLARITY[8 + bit]), vdd) for bit in range(8)))
 
 
-def dc8():
-    vdd = _vdd()
-    vref = float(_environment("SIGNOFF_VREF"))
-    record = _record("dc8")
+def dc8_codes(record, vdd, conversions=8):
+    """The inputs, each settled before its sampling instant, and their codes."""
     strobes, codes = measure.extract_codes(record, vdd)
     instants = _sampling_instants(record, vdd)
 
@@ -96,8 +95,15 @@ def dc8():
             raise measure.MeasureError(f"no sampling instant before the word at {strobe:.6g} s")
         settled = earlier[-1] - 1e-9
         inputs.append(np.interp(settled, record["time"], record["v(inp)"] - record["v(inn)"]))
-    if len(inputs) != 8:
-        raise measure.MeasureError(f"{len(inputs)} conversions, the bench makes 8")
+    if len(inputs) != conversions:
+        raise measure.MeasureError(f"{len(inputs)} conversions, the bench makes {conversions}")
+    return np.array(inputs), codes
+
+
+def dc8():
+    vdd = _vdd()
+    vref = float(_environment("SIGNOFF_VREF"))
+    inputs, codes = dc8_codes(_record("dc8"), vdd)
 
     fit = measure.endpoint_fit(inputs, codes, vref)
     for volts, code, deviation in zip(sorted(inputs), codes[np.argsort(inputs)],
@@ -106,6 +112,18 @@ def dc8():
     _print("endpoint_error_lsb", fit.endpoint_error_lsb)
     _print("full_scale_error_pct", fit.full_scale_error_pct)
     _print("full_scale_ratio", fit.full_scale_ratio)
+
+
+def overrange():
+    """Codes of 110 % of full scale in each sign, then mid-scale."""
+    inputs, codes = dc8_codes(_record("overrange"), _vdd(), conversions=3)
+    for volts, code in zip(inputs, codes):
+        print(f"input {volts:+.4f} V code {code:3d}")
+    expected = (511, 0, None)
+    wrong = [code for code, want in zip(codes, expected) if want is not None and code != want]
+    _print("overrange_code_errors", len(wrong))
+    _print("code_positive", codes[0])
+    _print("code_negative", codes[1])
 
 
 def wakeup():
@@ -155,15 +173,20 @@ def cm_recovery():
 
 
 def array():
+    """Full scale from the end thresholds, and with the carry runs the weights and carry DNL."""
     vref = float(_environment("SIGNOFF_VREF"))
     runs = measure.read_table(pathlib.Path(_environment("SIGNOFF_DIR")) / "array.txt")
-    figures = measure.array_figures(runs, vref)
-    for bit, weight in zip(range(7, -1, -1), figures.weights_lsb):
-        _print(f"weight_b{bit}_lsb", weight)
-        _print(f"weight_b{bit}_error_lsb", weight - 2 ** bit)
-    for code, dnl in figures.carry_dnl_lsb.items():
-        _print(f"dnl_code{code}_lsb", dnl)
-    _print("dnl_carry_worst_lsb", figures.carry_dnl_worst_lsb)
+    carries = bool(np.any(~np.isin(runs["path"], ARRAY_END_PATHS)))
+    figures = measure.array_figures(runs, vref, carries=carries)
+    if carries:
+        for bit, weight in zip(range(7, -1, -1), figures.weights_lsb):
+            _print(f"weight_b{bit}_lsb", weight)
+            _print(f"weight_b{bit}_error_lsb", weight - 2 ** bit)
+        for code, dnl in figures.carry_dnl_lsb.items():
+            _print(f"dnl_code{code}_lsb", dnl)
+        _print("dnl_carry_worst_lsb", figures.carry_dnl_worst_lsb)
+    else:
+        print("end thresholds only; the weights and carries are run by make array-carry")
     _print("full_scale_ratio", figures.full_scale_ratio)
     _print("full_scale_error_pct", figures.full_scale_error_pct)
 
@@ -307,8 +330,8 @@ def bootstrap():
     _print("sample_error_max_mv", np.max(np.abs(errors)) * 1e3)
 
 
-BENCHES = {"sine": sine, "dc8": dc8, "wakeup": wakeup, "cm_recovery": cm_recovery,
-           "array": array, "offset": offset, "bootstrap": bootstrap}
+BENCHES = {"sine": sine, "dc8": dc8, "overrange": overrange, "wakeup": wakeup,
+           "cm_recovery": cm_recovery, "array": array, "offset": offset, "bootstrap": bootstrap}
 
 
 def main(arguments):
