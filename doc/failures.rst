@@ -553,3 +553,61 @@ no longer stood beside an n column. They now run over the outer dummy
 column, and a p stripe of the same length over the inner one. With the
 buses below the grid at 1 um pitch as well, which cut the control lines'
 wire by 2.5 %, P carries 2036 fF and N 2035 fF.
+
+30 Model weights taken at full scale alone
+==========================================
+
+The first model took each bit's effective precharge voltage from the
+forced pairs of the all-ones and all-zeros paths (inputs 254.5 LSB either
+side of mid-scale) and the attenuation from a fit of two device
+capacitances, one on P and N and one a unit on the plates. The fit of the
+two capacitances diverged on the slow runs, because both move every step's
+attenuation nearly alike (condition number about 10^6), so each bit's
+switch capacitance is now found on its own, from bit 7 down, by bisection
+on the pairs' attenuation. Bits 3 to 0 move the attenuation less than the
+comparator's kick moves the pairs and take bit 4's share a unit.
+
+The model then gave 51.0 to 51.8 dB at slow (three samples, scratch run of
+the model bench) with 0.66 LSB of DNL at codes 255 and 256 even with the
+offset set to zero, where the array bench measures within 0.05 LSB. Fed
+the array bench's own sampled P - N on the path of code 257 at mid-scale
+(slow, clean-clone run of a4e34d1), the model read P - N after bit 7
+1.25 mV below the transistors, and the bits after it agreed. Bit 7 closes
+onto N at 0.2 V on the full-scale path and at 0.6 V at mid-scale, and the
+charge that its switches inject depends on that voltage. The model now
+takes one pair at full scale (code 511) and one at mid-scale (code 257),
+and plate a's voltage moves with the voltage of the node it joins
+(``precharge_slope``, -7.8 mV/V at slow), which joins the two. At slow the
+model now gives 53.8 to 54.4 dB, and 0 LSB of code error against dc8 at
+typical.
+
+31 Common mode of the model
+===========================
+
+With plate b taken at 0 V, the model's common mode fell 19 mV when bit 7
+connected and 34 mV over a conversion at slow, where the forced runs
+measure under 2 mV. The comparator's offset is held between its values at
+the first and last decision's common mode, and with a fault that put
+-40 mV of offset on the pair the two measured common modes lay 0.25 mV
+apart; extrapolated over the model's 34 mV, the offset moved by 34 mV and
+the model lost 419 codes. Both plate voltages of each bit are now fitted,
+from the measured P - N and common mode after it connects, and the offset
+is held at its end values outside the measured common modes. The model's
+common mode then follows the runs within 0.3 mV, and the fault gives
+43.0 dB with 38 missing codes.
+
+32 CI time with the model benches
+=================================
+
+The model and agreement benches add about 175 s of one core for each
+model run (four forced transients, the offset search, the noise estimate
+and nine frames of the sampling switches) and about 380 s for each
+agreement run, which simulates dc8 on transistors beside them. With the
+flow, the logic bench and a fault that reruns the model at three samples,
+the converter's sign-off grew by about 2,700 s of CPU, against a clean-clone
+run that already took 27.4 minutes. The array bench's 32 forced runs a
+corner (about 650 s each) were the drawn array's only long item: sign-off
+now takes the two end thresholds that the full-scale row needs (four runs,
+about 75 s a corner), and the bit weights and major carries are run by
+``make array-carry CORNER=...``. The model's forced pairs keep the weights
+in the sign-off at every corner, through the agreement bench.

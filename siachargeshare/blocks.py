@@ -1,0 +1,615 @@
+# ------------------------------------------------------------------------------
+# blocks.py     block simulations that set the converter model
+# ------------------------------------------------------------------------------
+
+import json
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+
+import numpy as np
+
+from siachargeshare import measure
+
+DECKS        = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model"
+TCLK         = 1 / 60e6
+PLATE_NETS   = ("p", "n", *(f"a{bit}" for bit in range(8)), *(f"b{bit}" for bit in range(8)))
+
+# code path and input in LSB of each weights run, one transient each: the
+# all-ones path near full scale and the path of code 257 at mid-scale, each
+# as a pair 2 LSB apart, so that bit 7 closes onto N at both ends
+WEIGHT_RUNS = ((511, 253.5), (511, 255.5), (257, 0.0), (257, 2.0))
+
+READ_BEFORE_EDGE = 100e-12     # before the strobe's crossing, 50 ps before its 100 ps edge
+HOLD_DELAY       = 0.5 * TCLK  # sampled value read at the first decision
+FIRST_FRAME      = 12 * TCLK   # starts from the operating point, not fitted
+OFFSET_GAP       = 50e-6       # widest bracket that a trip point may be given from
+LOGIC_MARGIN     = 0.1         # of vdd, for a decision to count as resolved
+
+NOISE_KIND     = "estimate from .noise at the start of regeneration"
+NOISE_BAND_LOW = 1e3
+
+MOS_MODELS = ("sg13_lv_nmos", "sg13_lv_pmos")
+MIM_MODEL  = "cap_cmim"
+
+# ngspice reports a failed command in its log and still exits 0
+SPICE_ERROR = re.compile(r"^\s*error\b|\berror:|failed!|timestep too small|aborted"
+                         r"|not available|no such (vector|variable|plot)"
+                         r"|cannot open|failed to load", re.IGNORECASE)
+PRINTED     = re.compile(r"^(@\S+)\s+=\s+(\S+)\s*$")
+MARKER      = re.compile(r"\{\{(\w+)\}\}")
+
+SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9,
+         "p": 1e-12, "f": 1e-15, "a": 1e-18}
+
+
+
+class BlockError(measure.MeasureError):
+    """A block simulation that failed or left nothing that can be read."""
+
+
+# ------------------------------------------------------------------------------
+# Netlist
+# ------------------------------------------------------------------------------
+
+def spice_number(text):
+    """A SPICE value such as 4.3e-15, 2.1f or 3meg, in plain units."""
+    match = re.fullmatch(r"([-+]?(?:\d+\.?\d*|\.\d+)(?:e[-+]?\d+)?)(meg|[tgkmunpfa])?[a-z]*",
+                         text.strip().lower())
+    if not match:
+        raise measure.MeasureError(f"'{text}' is not a SPICE number")
+    return float(match.group(1)) * SCALE.get(match.group(2), 1.0)
+
+
+def _logical_lines(text):
+    lines = []
+    for line in text.lower().splitlines():
+        line = line.split(";")[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise measure.MeasureError("the netlist starts with a continuation line")
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    return lines
+
+
+def subcircuit(text, name):
+    """Ports and element lines of one subcircuit, every line split into fields."""
+    lines = _logical_lines(text)
+    heads = [number for number, line in enumerate(lines) if line.split()[:2] == [".subckt", name]]
+    if len(heads) != 1:
+        raise measure.MeasureError(f"the netlist holds {len(heads)} subcircuits {name}, not one")
+    ports = [field for field in lines[heads[0]].split()[2:] if "=" not in field]
+    body = []
+    for line in lines[heads[0] + 1:]:
+        fields = line.split()
+        if fields[0] == ".ends":
+            return ports, body
+        if fields[0].startswith("."):
+            raise measure.MeasureError(f"subcircuit {name}: '{line.strip()}' is not an element")
+        body.append(fields)
+    raise measure.MeasureError(f"subcircuit {name} has no .ends")
+
+
+def devices(text, name):
+    """Elements of a subcircuit as (instance, nodes, kind, value).
+
+    kind is 'c' for a plain capacitor (value in farads), 'mim' for cap_cmim
+    and 'mos' for the kit's lv MOS subcircuits (value None). Any other element
+    or a repeated instance name is an error.
+    """
+    _, body = subcircuit(text, name)
+    found = []
+    seen = set()
+    for fields in body:
+        instance = fields[0]
+        if instance in seen:
+            raise measure.MeasureError(f"subcircuit {name}: instance {instance} appears twice")
+        seen.add(instance)
+        plain = [field for field in fields if "=" not in field]
+        if instance.startswith("c") and len(plain) == 4:
+            found.append((instance, tuple(plain[1:3]), "c", spice_number(plain[3])))
+        elif instance.startswith("x") and plain[-1] == MIM_MODEL and len(plain) == 4:
+            found.append((instance, tuple(plain[1:3]), "mim", None))
+        elif instance.startswith("x") and plain[-1] in MOS_MODELS and len(plain) == 6:
+            found.append((instance, tuple(plain[1:5]), "mos", None))
+        else:
+            raise measure.MeasureError(f"subcircuit {name}: no capacitance is known for "
+                                       f"'{' '.join(fields)}'")
+    return found
+
+
+def capacitance_matrix(elements, mim_values, nets=PLATE_NETS):
+    """Capacitance among the listed nets, and from each to every other net.
+
+    elements come from devices(); mim_values maps each cap_cmim instance to
+    its simulated capacitance. C[i][j] (i != j) is the capacitance between
+    nets i and j, and C[i][i] the capacitance from net i to all nets outside
+    the list. MOS devices are left out.
+    """
+    index = {net: number for number, net in enumerate(nets)}
+    matrix = np.zeros((len(nets), len(nets)))
+    mims = {instance for instance, _, kind, _ in elements if kind == "mim"}
+    if mims != set(mim_values):
+        missing = sorted(mims ^ set(mim_values))
+        raise measure.MeasureError(f"cap_cmim instances and simulated values differ: "
+                                   f"{', '.join(missing[:5])}")
+    touched = set()
+    for instance, nodes, kind, value in elements:
+        if kind == "mos":
+            continue
+        if kind == "mim":
+            value = mim_values[instance]
+        if not np.isfinite(value) or value < 0:
+            raise measure.MeasureError(f"{instance} has capacitance {value}")
+        first, second = (index.get(node) for node in nodes)
+        touched.update(node for node in nodes if node in index)
+        if first is not None and second is not None:
+            if first != second:
+                matrix[first, second] += value
+                matrix[second, first] += value
+        elif first is not None:
+            matrix[first, first] += value
+        elif second is not None:
+            matrix[second, second] += value
+    absent = [net for net in nets if net not in touched]
+    if absent:
+        raise measure.MeasureError(f"no capacitor reaches net {', '.join(absent)}")
+    return matrix
+
+
+# ------------------------------------------------------------------------------
+# Corner and decks
+# ------------------------------------------------------------------------------
+
+def _environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise measure.MeasureError(f"{name} is not set; run this from a signoff command bench")
+    return value
+
+
+def _number(text, name):
+    try:
+        value = float(text)
+    except ValueError:
+        raise measure.MeasureError(f"{name} is not a number ({text!r})") from None
+    if not np.isfinite(value):
+        raise measure.MeasureError(f"{name} is not finite ({text!r})")
+    return value
+
+
+def corner():
+    """The corner and sample that signoff has set for this command."""
+    seed = _environment("SIGNOFF_SEED").strip()
+    setting = {
+        "folder":  pathlib.Path(_environment("SIGNOFF_DIR")),
+        "header":  pathlib.Path(_environment("SIGNOFF_HEADER")),
+        "netlist": pathlib.Path(_environment("SIGNOFF_NETLIST")),
+        "corner":  _environment("SIGNOFF_CORNER"),
+        "seed":    int(seed) if seed else None,
+    }
+    for key, name in (("vdd", "SIGNOFF_VDD"), ("vref", "SIGNOFF_VREF"), ("vcm", "SIGNOFF_VCM"),
+                      ("temp_c", "SIGNOFF_TEMP")):
+        setting[key] = _number(_environment(name), name)
+    return setting
+
+
+def fill(template, values):
+    """The template with every {{key}} replaced; unknown or unused keys are errors."""
+    text = template
+    for key, value in values.items():
+        marker = "{{" + key + "}}"
+        if marker not in text:
+            raise measure.MeasureError(f"the deck has no {marker}")
+        text = text.replace(marker, str(value))
+    left = sorted(set(MARKER.findall(text)))
+    if left:
+        raise measure.MeasureError(f"the deck still holds {', '.join(left)}")
+    return text
+
+
+def check_log(text, deck):
+    """Values that the deck printed, once the log shows no ngspice error."""
+    bad = [line.strip() for line in text.splitlines() if SPICE_ERROR.search(line)]
+    if bad:
+        raise measure.MeasureError(f"{deck}: ngspice reports '{bad[0]}'")
+    lines = text.strip().splitlines()
+    if not lines or not re.match(r"ngspice-\S+ done", lines[-1].strip()):
+        raise measure.MeasureError(f"{deck}: the log stops before ngspice's last line")
+    printed = {}
+    for line in text.splitlines():
+        match = PRINTED.match(line.strip())
+        if not match:
+            continue
+        name, value = match.group(1).lower(), _number(match.group(2), match.group(1))
+        if printed.setdefault(name, value) != value:
+            raise measure.MeasureError(f"{deck}: {name} printed as {printed[name]} and {value}")
+    return printed
+
+
+def read_log(path):
+    """Values that a deck printed, from its ngspice log."""
+    try:
+        text = pathlib.Path(path).read_text(errors="replace")
+    except FileNotFoundError:
+        raise measure.MeasureError(f"{path}: no such file") from None
+    except OSError as error:
+        raise measure.MeasureError(f"{path}: cannot be read ({error.strerror})") from None
+    return check_log(text, pathlib.Path(path).name)
+
+
+def run_deck(deck, folder):
+    """Run one deck with ngspice in folder.
+
+    Returns the values it printed and the CPU seconds it took. The log goes
+    beside the deck. A non-zero exit, an error in the log or a log cut short
+    raises BlockError.
+    """
+    deck, folder = pathlib.Path(deck), pathlib.Path(folder)
+    log = deck.with_suffix(".log")
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    with open(log, "w") as output:
+        try:
+            result = subprocess.run(["ngspice", "-b", str(deck.resolve())], cwd=folder,
+                                    stdout=output, stderr=subprocess.STDOUT,
+                                    stdin=subprocess.DEVNULL)
+        except OSError as error:
+            raise BlockError(f"ngspice cannot be started: {error.strerror}") from None
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    if result.returncode != 0:
+        raise BlockError(f"{deck.name}: ngspice exits with {result.returncode}, see {log.name}")
+    try:
+        printed = read_log(log)
+    except measure.MeasureError as error:
+        raise BlockError(str(error)) from None
+    return printed, cpu
+
+
+def _model_deck(setting, netlist_text, name, template, values, runs):
+    """Fill one template of benches/model, run it, and log its CPU time in runs."""
+    template_path = DECKS / template
+    try:
+        text = template_path.read_text()
+    except OSError as error:
+        raise BlockError(f"{template_path}: {error.strerror}") from None
+    deck = setting["folder"] / f"model_{name}.sp"
+    deck.write_text(fill(text, {"header": setting["header"], "netlist": setting["netlist"],
+                                "draws": draw_probes(text, netlist_text), **values}))
+    printed, cpu = run_deck(deck, setting["folder"])
+    runs[name] = {"cpu_s": round(cpu, 2), "ok": True}
+    return printed
+
+
+# ------------------------------------------------------------------------------
+# Mismatch draws
+# ------------------------------------------------------------------------------
+
+def block_instances(deck_text):
+    """Instance and model of each subcircuit instance that opens a model deck.
+
+    The blocks are the unbroken run of X lines after the netlist include.
+    """
+    marker = ".include {{netlist}}"
+    if marker not in deck_text:
+        raise measure.MeasureError(f"the deck has no '{marker}'")
+    found = []
+    for line in _logical_lines(deck_text.split(marker, 1)[1]):
+        fields = [field for field in line.split() if "=" not in field]
+        if not fields[0].startswith("x"):
+            break
+        found.append((fields[0], fields[-1]))
+    if not found:
+        raise measure.MeasureError("the deck opens with no block")
+    return found
+
+
+def draw_probes(deck_text, netlist_text):
+    """print lines for the mismatch draw of every block that opens the deck.
+
+    Each MOS device prints its threshold shift and each cap_cmim its
+    capacitance, in the blocks themselves and one level down in the cells.
+    """
+    lines = []
+
+    def probe(path, model):
+        if model == MIM_MODEL:
+            lines.append(f"print @c.{path}.c1[capacitance]")
+        elif model in MOS_MODELS:
+            lines.append(f"print @n.{path}.n{model}[delvto]")
+
+    for instance, model in block_instances(deck_text):
+        if model in (MIM_MODEL, *MOS_MODELS, "cparasitic"):
+            probe(instance, model)
+            continue
+        _, body = subcircuit(netlist_text, model)
+        for fields in body:
+            plain = [field for field in fields if "=" not in field]
+            if plain[0].startswith("x"):
+                probe(f"{instance}.{plain[0]}", plain[-1])
+    return "\n".join(lines)
+
+
+def compare_draws(printed):
+    """The same instance parameter must print the same value in every deck."""
+    seen = {}
+    for deck, values in printed.items():
+        for name, value in values.items():
+            if name in seen and seen[name][1] != value:
+                raise measure.MeasureError(f"{name} is {seen[name][1]!r} in {seen[name][0]} and "
+                                           f"{value!r} in {deck}: the decks differ in mismatch")
+            seen.setdefault(name, (deck, value))
+    return len(seen)
+
+
+# ------------------------------------------------------------------------------
+# Deck results
+# ------------------------------------------------------------------------------
+
+def mim_values(printed, elements, instance="xdac"):
+    """Simulated capacitance of every cap_cmim of the cdac, from the printed values."""
+    values = {}
+    for device, _, kind, _ in elements:
+        if kind != "mim":
+            continue
+        key = f"@c.{instance}.{device}.c1[capacitance]"
+        if key not in printed:
+            raise measure.MeasureError(f"the capacitance deck printed no value for {device}")
+        if printed[key] <= 0:
+            raise measure.MeasureError(f"{device} simulates at {printed[key]} F")
+        values[device] = printed[key]
+    return values
+
+
+def _crossings(time, values, level, rising):
+    if rising:
+        index = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
+    else:
+        index = np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return time[index] + fraction * (time[index + 1] - time[index])
+
+
+def weights_run(path, vdd, strobes=9):
+    """Residue, common mode and decision before each strobe of one weights run.
+
+    P - N and (P + N)/2 are read just before each rising strobe, the decision
+    just before each falling one, where the logic registers it.
+    """
+    record = measure.read_wrdata(path)
+    for column in ("v(p)", "v(n)", "v(decision)", "v(cmp_clk)", "v(sinp)", "v(sinn)"):
+        if column not in record:
+            raise measure.MeasureError(f"{path}: no column {column}")
+    time = record["time"]
+    rises = _crossings(time, record["v(cmp_clk)"], vdd / 2, True)
+    falls = _crossings(time, record["v(cmp_clk)"], vdd / 2, False)
+    if rises.size != strobes or falls.size != strobes:
+        raise measure.MeasureError(f"{path}: {rises.size} rising and {falls.size} falling strobe "
+                                   f"edges, the run makes {strobes}")
+    if np.any(falls <= rises):
+        raise measure.MeasureError(f"{path}: a strobe falls before it rises")
+
+    before = rises - READ_BEFORE_EDGE
+    residue = np.interp(before, time, record["v(p)"] - record["v(n)"])
+    common = np.interp(before, time, (record["v(p)"] + record["v(n)"]) / 2)
+    latch = np.interp(falls - READ_BEFORE_EDGE, time, record["v(decision)"])
+    unclear = (latch > LOGIC_MARGIN * vdd) & (latch < (1 - LOGIC_MARGIN) * vdd)
+    if unclear.any():
+        bit = 8 - int(np.flatnonzero(unclear)[0])
+        raise measure.MeasureError(f"{path}: decision b{bit} is unresolved "
+                                   f"({latch[unclear][0]:.3f} V) when it is registered")
+    input_v = record["v(sinp)"] - record["v(sinn)"]
+    if np.ptp(input_v) > 1e-9:
+        raise measure.MeasureError(f"{path}: the input source is not constant")
+    return {"vd": float(input_v[0]),
+            "residue": residue.tolist(),
+            "common_mode": common.tolist(),
+            "decision": [int(value > vdd / 2) for value in latch]}
+
+
+def trip_points(path):
+    """Offset of the first (b8) and last (b0) decision from the bisection steps.
+
+    The same rules as the offset bench: the latch must agree with the
+    StrongARM, the decisions must be monotonic in the input, and the bracket
+    must close to OFFSET_GAP.
+    """
+    steps = measure.read_table(path)
+    for column in ("bit", "common_mode", "input", "sets_low", "rsts_low", "outp_high"):
+        if column not in steps:
+            raise measure.MeasureError(f"{path}: no column {column}")
+    result = {}
+    for bit, name in ((8, "first"), (0, "last")):
+        mine = steps["bit"] == bit
+        if not mine.any():
+            raise measure.MeasureError(f"{path}: no search steps for b{bit}")
+        inputs = steps["input"][mine]
+        flags = np.stack([steps[column][mine] for column in ("sets_low", "rsts_low", "outp_high")],
+                         axis=1)
+        p_wins = (flags == (1, 0, 1)).all(axis=1)
+        n_wins = (flags == (0, 1, 0)).all(axis=1)
+        if not (p_wins | n_wins).all():
+            raise measure.MeasureError(f"{path}: b{bit} makes no clear decision at "
+                                       f"{inputs[~(p_wins | n_wins)][0] * 1e3:+.4f} mV")
+        if not (p_wins.any() and n_wins.any()):
+            raise measure.MeasureError(f"{path}: b{bit} decides one way at every step, so its "
+                                       "trip point lies outside the search")
+        below, above = inputs[n_wins].max(), inputs[p_wins].min()
+        if below >= above:
+            raise measure.MeasureError(f"{path}: b{bit} is not monotonic, N wins at "
+                                       f"{below * 1e3:+.4f} mV and P at {above * 1e3:+.4f} mV")
+        if above - below > OFFSET_GAP:
+            raise measure.MeasureError(f"{path}: b{bit} search ends {(above - below) * 1e6:.1f} uV "
+                                       "wide")
+        common = np.unique(steps["common_mode"][mine])
+        if common.size != 1:
+            raise measure.MeasureError(f"{path}: b{bit} common mode changes within the search")
+        result[name] = {"common_mode_v": float(common[0]), "offset_v": float(below + above) / 2}
+    return result
+
+
+def noise_bias(path):
+    """Comparator state at the start of regeneration, from the bias transient."""
+    table = measure.read_table(path)
+    names = ("common_mode", "edge", "start", "integration", "p", "n", "clock", "xn", "xp",
+             "son", "sop", "tail")
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise measure.MeasureError(f"{path}: no column {', '.join(missing)}")
+    if table["start"].size != 1:
+        raise measure.MeasureError(f"{path}: {table['start'].size} rows, the deck writes one")
+    bias = {name: float(table[name][0]) for name in names}
+    if not 0 < bias["integration"] < TCLK / 2:
+        raise measure.MeasureError(f"{path}: integration time {bias['integration']:.3g} s is "
+                                   "outside the evaluation half cycle")
+    return bias
+
+
+def noise_estimate(bias, path):
+    """Input-referred comparator noise over the integration bandwidth."""
+    table = measure.read_table(path)
+    names = ("tail", "clock", "rms", "output_rms")
+    missing = [name for name in names if name not in table]
+    if missing:
+        raise measure.MeasureError(f"{path}: no column {', '.join(missing)}")
+    if table["rms"].size != 1:
+        raise measure.MeasureError(f"{path}: {table['rms'].size} rows, the deck writes one")
+    row = {name: float(table[name][0]) for name in names}
+    if row["rms"] <= 0:
+        raise measure.MeasureError(f"{path}: noise of {row['rms']} V rms")
+    return {"comparator_rms_v": row["rms"], "kind": NOISE_KIND,
+            "common_mode_v": bias["common_mode"], "integration_time_s": bias["integration"],
+            "band_hz": [NOISE_BAND_LOW, 1 / (2 * bias["integration"])],
+            "output_rms_v": row["output_rms"],
+            "tail_transient_v": bias["tail"], "tail_held_v": row["tail"]}
+
+
+def sampling_fit(path, vdd):
+    """Sampled P - N error against the source at each falling edge of track.
+
+    held - v = offset + gain v + cubic v^3 + (delay + curvature v^2) dv/dt,
+    with v and dv/dt the source difference at the edge and P - N held half a
+    clock later, the terms of the bootstrap bench.
+    """
+    record = measure.read_wrdata(path)
+    for column in ("v(track)", "v(sinp)", "v(sinn)", "v(p)", "v(n)"):
+        if column not in record:
+            raise measure.MeasureError(f"{path}: no column {column}")
+    time = record["time"]
+    instants = _crossings(time, record["v(track)"], vdd / 2, False)
+    instants = instants[(instants > FIRST_FRAME) & (instants + HOLD_DELAY <= time[-1])]
+    if instants.size < 8:
+        raise measure.MeasureError(f"{path}: {instants.size} complete samples, the fit needs 8")
+    source = record["v(sinp)"] - record["v(sinn)"]
+    inputs = np.interp(instants, time, source)
+    slopes = (np.interp(instants + 0.5e-9, time, source)
+              - np.interp(instants - 0.5e-9, time, source)) / 1e-9
+    errors = np.interp(instants + HOLD_DELAY, time, record["v(p)"] - record["v(n)"]) - inputs
+
+    # slopes in V/ns keep the columns of one size
+    terms = np.column_stack([np.ones_like(inputs), inputs, inputs ** 3, slopes * 1e-9,
+                             inputs ** 2 * slopes * 1e-9])
+    fit, _, rank, singular = np.linalg.lstsq(terms, errors, rcond=None)
+    if rank < terms.shape[1] or singular[0] / singular[-1] > 1e4:
+        raise measure.MeasureError(f"{path}: the samples do not spread over input level and slope")
+    residual = errors - terms @ fit
+    return {"offset_v": float(fit[0]), "gain": float(fit[1]), "cubic_per_v2": float(fit[2]),
+            "delay_s": float(fit[3] * 1e-9), "delay_curvature_s_per_v2": float(fit[4] * 1e-9),
+            "residual_v": float(np.sqrt(np.mean(residual ** 2))), "samples": int(instants.size)}
+
+
+# ------------------------------------------------------------------------------
+# Block simulations
+# ------------------------------------------------------------------------------
+
+def simulate(folder=None):
+    """Run every model deck at the corner and sample of this command.
+
+    The decks and their outputs go to folder, by default $SIGNOFF_DIR.
+    """
+    setting = corner()
+    if folder is not None:
+        setting["folder"] = pathlib.Path(folder)
+    folder = setting["folder"]
+    try:
+        netlist = setting["netlist"].read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{setting['netlist']}: {error.strerror}") from None
+    runs, printed = {}, {}
+
+    # capacitance
+    elements = devices(netlist, "cdac")
+    printed["capacitance"] = _model_deck(setting, netlist, "capacitance", "capacitance.sp", {},
+                                      runs)
+    matrix = capacitance_matrix(elements, mim_values(printed["capacitance"], elements))
+
+    # weights
+    weights = []
+    for number, (code, input_lsb) in enumerate(WEIGHT_RUNS):
+        name = f"weights_{number}"
+        output = f"model_{name}.txt"
+        printed[name] = _model_deck(setting, netlist, name, "weights.sp",
+                                 {"code": code, "input_lsb": input_lsb, "output": output}, runs)
+        weights.append({"path": code, **weights_run(folder / output, setting["vdd"])})
+    first = float(np.mean([run["common_mode"][0] for run in weights]))
+    last = float(np.mean([run["common_mode"][-1] for run in weights]))
+
+    # offset
+    printed["offset"] = _model_deck(setting, netlist, "offset", "offset.sp",
+                                 {"common_first": f"{first:.6f}", "common_last": f"{last:.6f}",
+                                  "output": "model_offset.txt"}, runs)
+    offset = trip_points(folder / "model_offset.txt")
+
+    # noise
+    printed["noise_bias"] = _model_deck(setting, netlist, "noise_bias", "noise_bias.sp",
+                                     {"common": f"{first:.6f}", "output": "model_noise_bias.txt"},
+                                     runs)
+    bias = noise_bias(folder / "model_noise_bias.txt")
+    held = {name: f"{bias[name]:.6g}" for name in ("p", "n", "xn", "xp", "son", "sop")}
+    printed["noise"] = _model_deck(setting, netlist, "noise", "noise.sp",
+                                {**held, "band_low": NOISE_BAND_LOW,
+                                 "band_high": f"{1 / (2 * bias['integration']):.6g}",
+                                 "output": "model_noise.txt"}, runs)
+    noise = noise_estimate(bias, folder / "model_noise.txt")
+
+    # sampling
+    printed["sampling"] = _model_deck(setting, netlist, "sampling", "sampling.sp",
+                                   {"output": "model_sampling.txt"}, runs)
+    sampling = sampling_fit(folder / "model_sampling.txt", setting["vdd"])
+
+    probes = compare_draws(printed)
+    return {
+        "corner": setting["corner"], "seed": setting["seed"], "vdd": setting["vdd"],
+        "vref": setting["vref"], "vcm": setting["vcm"], "temp_c": setting["temp_c"],
+        "capacitance": {"nets": list(PLATE_NETS), "matrix": matrix.tolist()},
+        "weights": weights,
+        "offset": offset,
+        "noise": noise,
+        "sampling": sampling,
+        "runs": runs,
+        "draws_compared": probes,
+    }
+
+
+def main(arguments):
+    if len(arguments) != 1:
+        print("usage: python3 -m siachargeshare.blocks OUTPUT.json", file=sys.stderr)
+        return 2
+    try:
+        blocks = simulate()
+    except measure.MeasureError as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    pathlib.Path(arguments[0]).write_text(json.dumps(blocks, indent=1) + "\n")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
