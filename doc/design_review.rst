@@ -13,8 +13,7 @@ The plan was reviewed before design by reading it against the specification,
 with hand calculations and small behavioural SAR models and no circuit
 simulation. A second reading of the plan added case 9a. The table below gives
 each case that held, its severity, the fix taken and the run that covers it.
-A cover marked *not built yet* is on the pending list of the sign-off
-configuration.
+Every cover named here is built.
 
 .. list-table::
    :header-rows: 1
@@ -34,7 +33,7 @@ configuration.
      - Input pair of 12 x 2.5 um a device (30 um2, about 1 mV sigma). No
        trim, as the specification allows none.
      - Model rows sndr and dnl_stretch with three mismatch samples, and a
-       model test of 0.26 LSB of DNL per mV of offset (*not built yet*).
+       model test of 0.26 LSB of DNL per mV of offset (tests/test_model.py).
    * - 2
      - At ss, 1.08 V, -20 C a 0.13 um NMOS polarity switch is off at the
        0.6 V common mode and the PMOS sits at threshold, so bit 7 settles
@@ -44,7 +43,7 @@ configuration.
        table at slow (22.6 kohm worst for 1 + 1 um over 0.45 to 0.75 V):
        0.2 um x 2^k each side, bit 7 about 0.9 kohm.
      - ``make tables`` (tables/switch_ron.csv); rows function and linearity
-       at slow (sine, dc8); model row sndr (*not built yet*).
+       at slow (sine, dc8); model row sndr.
    * - 3
      - Fixed wire capacitance of 2.3 to 3.9 fF on each plate net adds the
        same weight to every bit, about -3 R / Cu of mid-scale DNL.
@@ -52,8 +51,8 @@ configuration.
      - At most 0.3 fF of fixed wire load a plate net; the schematic carries
        exactly 0.3 fF plus a part that scales with the bit.
      - Plate-net capacitances of the extracted cdac, listed with their
-       fixed part in the README; extracted cdac in the model (*not built
-       yet*).
+       fixed part in the README; the model takes its capacitance matrix
+       from the simulated extraction.
    * - 4
      - Switches drawn per unit give about 2,550 MOS devices in the extracted
        cdac and a sine run of 24 to 96 minutes.
@@ -68,10 +67,9 @@ configuration.
      - erodes or misses full_scale
      - Cs trimmed in 2 x 2 um units so that dc8 at typical gives the design
        ratio 1.60. Binary-scaled precharge switches make the injection a
-       gain term. The model takes the effective precharge voltage from a
-       one-bit simulation (*not built yet*).
-     - Row full_scale at three corners (dc8); row model_agreement
-       (*not built yet*).
+       gain term. The model takes each bit's effective plate voltages
+       from forced runs of the array at its corner (case 20).
+     - Row full_scale at three corners (dc8); row model_agreement.
    * - 6
      - valid is strobed before the first sampling instant after wake-up
        with the word from before power-down, and with no reset the outputs
@@ -80,7 +78,8 @@ configuration.
      - en clears every register asynchronously; valid stays low until the
        first conversion after wake-up is complete.
      - wakeup bench (two enable cycles, near plus then near minus full
-       scale); row logic_reset (*not built yet*).
+       scale); rows logic_reset (Icarus) and logic_bench (Verilator,
+       power-down in a conversion).
    * - 7
      - A two-flop synchroniser followed by a whole frame put the sampling
        instant 116.7 to 133.3 ns after en.
@@ -119,8 +118,8 @@ configuration.
      - The model applies the sampled P/N error, measured against input
        level and slope in a near-Nyquist transistor run of bootstrap and
        cdac at the same corner, before its SNDR record.
-     - Model row sndr (*not built yet*). The bootstrap bench prints the
-       sampled-error terms that the model will take.
+     - Model row sndr. The model bench fits the sampled-error terms from
+       its own near-Nyquist run of the sampling switches on the cdac.
 
 2 Review of the first cut
 =========================
@@ -254,10 +253,12 @@ The table below gives what it found.
        to -0.3 V moved the mid-scale carry at fast from -0.63 to
        -0.46 LSB, so this sink costs about 0.17 LSB there.
      - erodes the DNL stretch row at fast
-     - None yet in the circuit: a shorter NMOS leaks less but does not
-       conduct at slow. The model is to take a held-plate leakage term
-       that depends on the wait.
-     - array bench at fast (carry DNL); the model (*not built yet*).
+     - None in the circuit: a shorter NMOS leaks less but does not
+       conduct at slow. The model's forced runs share every bit after its
+       real wait, so the leakage is part of each bit's fitted plate
+       voltages.
+     - ``make array-carry CORNER=fast`` (carry DNL); row model_agreement
+       at fast.
    * - 18
      - The leakage copy's drain junction sits on plate a, precharged to
        VREF, so every bit weighs 0.65 % more (array bench at typical,
@@ -281,8 +282,53 @@ VREF to VSS or to P and N opens on power-down entry, and the leakage copy
 draws about 0.19 uA from VREF at fast (reference current) and nothing from
 VDD.
 
-4 Held under review
-===================
+4 Model and control logic
+=========================
+
+The model, its benches and the logic's clock gating were checked while
+they were built, against the forced runs of the array, the dc8 bench and
+the logic's former RTL. The table below gives what was found.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 20
+     - A one-bit run gives each bit one effective precharge voltage, but
+       the charge that bit 7's switches inject depends on the voltage they
+       close onto. Fitted at full scale alone, the model put 0.66 LSB of
+       DNL at mid-scale where the array bench measures 0.05 LSB.
+     - misses model_agreement and dnl_stretch unseen
+     - Forced pairs at full scale (code 511) and at mid-scale (code 257);
+       plate a's voltage moves with the node it joins (failure note 30).
+     - Row model_agreement at every corner; model bench prints the fitted
+       slope and each bit's plate voltages.
+   * - 21
+     - With plate b at 0 V the model's common mode fell 34 mV over a
+       conversion where the circuit's moves under 2 mV, so the offset was
+       taken at the wrong common mode.
+     - moves sndr under a large offset
+     - Both plate voltages fitted from P - N and the common mode; offset
+       held at its measured ends (failure note 31).
+     - Fault comparator_pair_width (row sndr); model tests.
+   * - 22
+     - Gating the result and polarity registers' clocks could change the
+       outputs that the transistor benches and the cosim rely on.
+     - changes signed-off behaviour
+     - Every analog-facing output stays straight from a register or from
+       the former glitch-free gates; the gated RTL gave the former RTL's
+       outputs before and after every clock edge over 5,000,000 random
+       cycles (Verilator) and 300,000 (Icarus), scratch runs.
+     - Rows logic_bench and logic_reset; every transistor bench runs the
+       gated RTL through d_cosim.
+
+5 Held under review
+====================
 
 The charge-sharing algebra and signs, the full scale of 1024 Cu VREF / Cs,
 the 12-cycle frame with nine decisions, the bootstrap overdrive at slow, the

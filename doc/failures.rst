@@ -577,9 +577,10 @@ onto N at 0.2 V on the full-scale path and at 0.6 V at mid-scale, and the
 charge that its switches inject depends on that voltage. The model now
 takes one pair at full scale (code 511) and one at mid-scale (code 257),
 and plate a's voltage moves with the voltage of the node it joins
-(``precharge_slope``, -7.8 mV/V at slow), which joins the two. At slow the
-model now gives 53.8 to 54.4 dB, and 0 LSB of code error against dc8 at
-typical.
+(``precharge_slope``), which joins the two. With the common mode fitted as
+well (entry 31) the slope came out at -1.2 to -3.3 mV/V at slow, and the
+model gave 53.7 to 54.3 dB at slow and 0 LSB of code error against dc8 at
+every corner (clean-clone run of 54d73a2).
 
 31 Common mode of the model
 ===========================
@@ -593,8 +594,9 @@ apart; extrapolated over the model's 34 mV, the offset moved by 34 mV and
 the model lost 419 codes. Both plate voltages of each bit are now fitted,
 from the measured P - N and common mode after it connects, and the offset
 is held at its end values outside the measured common modes. The model's
-common mode then follows the runs within 0.3 mV, and the fault gives
-43.0 dB with 38 missing codes.
+common mode then follows the forced runs, and the fault gives 42.4 to
+43.0 dB in the three samples at slow (planted fault comparator_pair_width,
+clean-clone run of 54d73a2), against 53.7 to 54.3 dB without it.
 
 32 CI time with the model benches
 =================================

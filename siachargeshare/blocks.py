@@ -415,44 +415,14 @@ def weights_run(path, vdd, strobes=9):
 
 
 def trip_points(path):
-    """Offset of the first (b8) and last (b0) decision from the bisection steps.
-
-    The same rules as the offset bench: the latch must agree with the
-    StrongARM, the decisions must be monotonic in the input, and the bracket
-    must close to OFFSET_GAP.
-    """
+    """Offset of the first (b8) and last (b0) decision, by the offset bench's rules."""
     steps = measure.read_table(path)
-    for column in ("bit", "common_mode", "input", "sets_low", "rsts_low", "outp_high"):
-        if column not in steps:
-            raise measure.MeasureError(f"{path}: no column {column}")
-    result = {}
-    for bit, name in ((8, "first"), (0, "last")):
-        mine = steps["bit"] == bit
-        if not mine.any():
-            raise measure.MeasureError(f"{path}: no search steps for b{bit}")
-        inputs = steps["input"][mine]
-        flags = np.stack([steps[column][mine] for column in ("sets_low", "rsts_low", "outp_high")],
-                         axis=1)
-        p_wins = (flags == (1, 0, 1)).all(axis=1)
-        n_wins = (flags == (0, 1, 0)).all(axis=1)
-        if not (p_wins | n_wins).all():
-            raise measure.MeasureError(f"{path}: b{bit} makes no clear decision at "
-                                       f"{inputs[~(p_wins | n_wins)][0] * 1e3:+.4f} mV")
-        if not (p_wins.any() and n_wins.any()):
-            raise measure.MeasureError(f"{path}: b{bit} decides one way at every step, so its "
-                                       "trip point lies outside the search")
-        below, above = inputs[n_wins].max(), inputs[p_wins].min()
-        if below >= above:
-            raise measure.MeasureError(f"{path}: b{bit} is not monotonic, N wins at "
-                                       f"{below * 1e3:+.4f} mV and P at {above * 1e3:+.4f} mV")
-        if above - below > OFFSET_GAP:
-            raise measure.MeasureError(f"{path}: b{bit} search ends {(above - below) * 1e6:.1f} uV "
-                                       "wide")
-        common = np.unique(steps["common_mode"][mine])
-        if common.size != 1:
-            raise measure.MeasureError(f"{path}: b{bit} common mode changes within the search")
-        result[name] = {"common_mode_v": float(common[0]), "offset_v": float(below + above) / 2}
-    return result
+    try:
+        found = measure.trip_points(steps, largest_gap=OFFSET_GAP)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
+    return {name: {"common_mode_v": point.common_mode_v, "offset_v": point.offset_v}
+            for name, point in found.items()}
 
 
 def noise_bias(path):

@@ -489,6 +489,62 @@ def array_figures(runs, vref, design_ratio=1.60, bits=9, carries=True):
 
 
 # ------------------------------------------------------------------------------
+# Comparator trip points
+# ------------------------------------------------------------------------------
+
+@dataclasses.dataclass(frozen=True)
+class TripPoint:
+    common_mode_v:  float
+    below_v:        float       # largest input that N wins
+    above_v:        float       # smallest input that P wins
+
+    @property
+    def offset_v(self):
+        return (self.below_v + self.above_v) / 2
+
+
+def trip_points(steps, largest_gap):
+    """Trip point of the first (b8) and last (b0) decision from bisection steps.
+
+    steps holds the columns bit, common_mode, input, sets_low, rsts_low and
+    outp_high, a row for each search step. The latch output must agree with
+    the StrongARM, exactly one side must fall, the decisions must be
+    monotonic in the input, and the bracket must close to largest_gap.
+    """
+    for column in ("bit", "common_mode", "input", "sets_low", "rsts_low", "outp_high"):
+        if column not in steps:
+            raise MeasureError(f"the search steps lack the column {column}")
+    found = {}
+    for bit, name in ((8, "first"), (0, "last")):
+        mine = steps["bit"] == bit
+        if not mine.any():
+            raise MeasureError(f"no search steps for b{bit}")
+        inputs = steps["input"][mine]
+        flags = np.stack([steps[column][mine] for column in ("sets_low", "rsts_low", "outp_high")],
+                         axis=1)
+        p_wins = (flags == (1, 0, 1)).all(axis=1)
+        n_wins = (flags == (0, 1, 0)).all(axis=1)
+        unclear = ~(p_wins | n_wins)
+        if unclear.any():
+            raise MeasureError(f"b{bit}: no clear decision at {inputs[unclear][0] * 1e3:+.4f} mV")
+        if not (p_wins.any() and n_wins.any()):
+            raise MeasureError(f"b{bit}: every step decides the same way, so the trip point lies "
+                               "outside the search range")
+        below, above = inputs[n_wins].max(), inputs[p_wins].min()
+        if below >= above:
+            raise MeasureError(f"b{bit}: N wins at {below * 1e3:+.4f} mV and P at "
+                               f"{above * 1e3:+.4f} mV, the decisions are not monotonic")
+        if above - below > largest_gap:
+            raise MeasureError(f"b{bit}: the search ends {(above - below) * 1e6:.1f} uV wide, "
+                               f"more than {largest_gap * 1e6:.0f} uV")
+        common = np.unique(steps["common_mode"][mine])
+        if common.size != 1:
+            raise MeasureError(f"b{bit}: the common mode changes within the search")
+        found[name] = TripPoint(float(common[0]), float(below), float(above))
+    return found
+
+
+# ------------------------------------------------------------------------------
 # Switch timing
 # ------------------------------------------------------------------------------
 

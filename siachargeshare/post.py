@@ -194,40 +194,12 @@ def array():
 def offset():
     """Trip point of the first (b8) and last (b0) decision from the bisection steps."""
     steps = measure.read_table(pathlib.Path(_environment("SIGNOFF_DIR")) / "offset.txt")
-    largest_gap = 50e-6
     offsets = []
-    for bit, name in ((8, "first"), (0, "last")):
-        mine = steps["bit"] == bit
-        if not mine.any():
-            raise measure.MeasureError(f"no search steps for b{bit}")
-        inputs = steps["input"][mine]
-        flags = np.stack([steps[column][mine] for column in ("sets_low", "rsts_low", "outp_high")],
-                         axis=1)
-        p_wins = (flags == (1, 0, 1)).all(axis=1)
-        n_wins = (flags == (0, 1, 0)).all(axis=1)
-
-        # the latch output must agree with the StrongARM, and exactly one side must fall
-        unclear = ~(p_wins | n_wins)
-        if unclear.any():
-            raise measure.MeasureError(f"b{bit}: no clear decision at "
-                                       f"{inputs[unclear][0] * 1e3:+.4f} mV")
-        if not (p_wins.any() and n_wins.any()):
-            raise measure.MeasureError(f"b{bit}: every step decides the same way, so the trip "
-                                       "point lies outside the search range")
-        below, above = inputs[n_wins].max(), inputs[p_wins].min()
-        if below >= above:
-            raise measure.MeasureError(f"b{bit}: N wins at {below * 1e3:+.4f} mV and P at "
-                                       f"{above * 1e3:+.4f} mV, the decisions are not monotonic")
-        if above - below > largest_gap:
-            raise measure.MeasureError(f"b{bit}: the search ends {(above - below) * 1e6:.1f} uV "
-                                       f"wide, more than {largest_gap * 1e6:.0f} uV")
-        common = np.unique(steps["common_mode"][mine])
-        if common.size != 1:
-            raise measure.MeasureError(f"b{bit}: the common mode changes within the search")
-
-        offsets.append((below + above) / 2 * 1e3)
-        print(f"b{bit} at {common[0]:.3f} V common mode: trip between {below * 1e3:+.4f} and "
-              f"{above * 1e3:+.4f} mV")
+    for name, point in measure.trip_points(steps, largest_gap=50e-6).items():
+        bit = 8 if name == "first" else 0
+        offsets.append(point.offset_v * 1e3)
+        print(f"b{bit} at {point.common_mode_v:.3f} V common mode: trip between "
+              f"{point.below_v * 1e3:+.4f} and {point.above_v * 1e3:+.4f} mV")
         _print(f"offset_{name}_mv", offsets[-1])
     _print("offset_mv", measure.worst_abs(offsets))
 
