@@ -46,31 +46,38 @@ The logic's ports are given in the table below. pre[k] precharges both plates of
 
 ## 2 Results
 
-The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit e9c93b8 (2026-12-20). Commit a4e34d1 then wrote the MIM units merged in the simulated netlist (section 2.5); its own clean-clone run gave the same figures within 0.01 LSB, 0.02 uA, 0.001 V and 0.001 %, except linearity_mismatch, whose new draws gave 0.71, 0.43 and 0.43 LSB, and only documents changed after it, which ran `signoff run` on both configurations: signoff/siachargeshare.toml ended SIGNOFF OPEN and signoff/cdac.toml SIGNOFF PASS. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads. A row listed as open stands in signoff/pending with its reason.
+The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit a8e972e (2026-12-20), which ended SIGNOFF PASS on both configurations, signoff/siachargeshare.toml and signoff/cdac.toml. The clean-clone run of the commit before it, 54d73a2, gave every figure the same; a8e972e changed the order and the job count of the sign-off's runs and moved the offset search into one shared function. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads; the model rows take their parameters from the same netlists. Rows marked stretch gate nothing.
 
-| Row | Limit | Figure | Corners run | Netlist |
+| Row | Limit | Figure | Corners run | Source |
 |---|---|---|---|---|
-| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 55.53 dB | typical | extracted cdac |
-| function: SNDR, near-Nyquist sine | at least 47 dB | 54.30 dB slow, 55.53 dB typical, 56.31 dB fast | all three | extracted cdac |
-| wakeup: first conversion after enable against the steady code | at most 1 LSB | 0 LSB at every corner | all three | extracted cdac |
-| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.43 LSB at every corner | all three | extracted cdac |
-| linearity_mismatch: the same, three fixed-seed mismatch samples | at most 2 LSB | 0.43, 0.43 and 0.43 LSB | slow | extracted cdac |
-| full_scale: full scale against the design ratio to VREF | within 3 % | -0.12 % slow, -0.53 % typical, -1.74 % fast | all three | extracted cdac |
+| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 55.53 dB | typical | transistors, extracted cdac |
+| function: SNDR, near-Nyquist sine | at least 47 dB | 54.30 dB slow, 55.53 dB typical, 56.31 dB fast | all three | transistors, extracted cdac |
+| wakeup: first conversion after enable against the steady code | at most 1 LSB | 0 LSB at every corner | all three | transistors, extracted cdac |
+| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.43 LSB at every corner | all three | transistors, extracted cdac |
+| linearity_mismatch: the same, three fixed-seed mismatch samples | at most 2 LSB | 0.71, 0.43 and 0.43 LSB | slow | transistors, extracted cdac |
+| full_scale: full scale against the design ratio to VREF | within 3 % | -0.12 % slow, -0.53 % typical, -1.74 % fast | all three | transistors, extracted cdac |
 | comparator_delay: 0.5 mV resolved | at most 5 ns | 2.27 ns | slow | schematic with wire loads |
-| powerdown_current: analog core with en low | at most 1 uA | 0.431 uA | fast | extracted cdac |
-| supply_current: analog supply at 5 MS/s | at most 50 uA | 48.1 uA | typical | extracted cdac |
+| powerdown_current: analog core with en low | at most 1 uA | 0.431 uA | fast | transistors, extracted cdac |
+| supply_current: analog supply at 5 MS/s | at most 50 uA | 48.1 uA | typical | transistors, extracted cdac |
+| sndr: SNDR of a 4096-point near-Nyquist sine, three fixed-seed samples | at least 47 dB | 54.25, 53.66 and 53.80 dB | slow | model |
+| model_agreement: model codes against transistor codes, dc8 | at most 1 LSB | 0 LSB at every corner | all three | model and transistors |
+| sndr_stretch (stretch) | at least 50 dB | 53.66 dB worst | slow | model |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.17, 0.53 and 0.66 LSB (missed in two samples) | slow | model |
+| logic_bench: failed checks of the logic bench | 0 | 0 | one run | RTL, Verilator |
+| logic_reset: outputs unknown after en | 0 | 0 | one run | RTL, Icarus |
+| setup_slack: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.105 ns (slow) | one flow | routed netlist, OpenSTA |
+| hold_slack: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.114 ns (fast) | one flow | routed netlist, OpenSTA |
+| route_violations: after detailed routing | 0 | 0 | one flow | OpenROAD |
 | array_full_scale (drawn array alone, signoff/cdac.toml) | within 3 % | -0.01 % slow, -0.64 % typical, -1.70 % fast | all three | extracted cdac |
 | comparator_offset (project): offset sigma, 20 fixed-seed samples | at most 1 mV | 0.938 mV | slow | schematic |
 | bootstrap_vgs, bootstrap_vgd, bootstrap_vds (project): largest device voltage | at most 1.65 V | 1.41, 1.43 and 1.49 V | all three | schematic |
-| bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.160 V | all three | schematic |
-| linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.71 LSB at worst (fast, 0.65 V) | slow, fast | extracted cdac |
-| supply_current_corners (project, stretch) | at most 50 uA | 40.2 uA slow, 48.1 typical, 58.0 fast (missed at fast) | all three | extracted cdac |
-| sndr, sndr_stretch, dnl_stretch, model_agreement | model rows | not measured, the model is not built yet (open) | | |
-| logic_bench, logic_reset, setup_slack, hold_slack, route_violations | logic rows | not measured, not built yet (open) | | |
+| bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.161 V | all three | schematic |
+| linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.71 LSB at worst (fast, 0.65 V) | slow, fast | transistors, extracted cdac |
+| supply_current_corners (project, stretch) | at most 50 uA | 40.2 uA slow, 48.1 typical, 58.0 fast (missed at fast) | all three | transistors, extracted cdac |
 
 The 1.65 V limit of the bootstrap rows is the SG13G2 Process Specification's rating of |VGS| for the thin-oxide devices (sections 2.1 and 2.2), held to gate-drain and drain-source as well. The kit rates no forward bias, and -0.2 V is where a junction passes under 25 pA per um on the fast models at 85 C.
 
-The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 1110 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.91 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.32 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
+The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 1120 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.91 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.31 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
 
 ### 2.1 Comparator offset
 
@@ -95,7 +102,7 @@ The extraction (`make layout`, capacitance only, fingers merged) gives the plate
 | plate a, fF a unit | 9.06 | 8.90 | 8.96 | 8.97 | 8.95 | 8.95 | 8.96 | 8.96 |
 | plate b, fF a unit | 8.25 | 8.25 | 8.26 | 8.26 | 8.24 | 8.24 | 8.24 | 8.24 |
 
-The array bench drives the extracted cdac with its array driver, comparator and bootstrap loads through forced polarity sequences, with every bit shared after its real wait, and finds each threshold from a pair of runs 2 LSB apart. Its figures in the same run are given below, in LSB of the array's own full scale.
+The array bench drives the extracted cdac with its array driver, comparator and bootstrap loads through forced polarity sequences, with every bit shared after its real wait, and finds each threshold from a pair of runs 2 LSB apart. Sign-off runs the two end thresholds, which give the full scale (row array_full_scale). `make array-carry CORNER=...` adds every threshold of the all-ones path and the major carries, 32 runs a corner, which sign-off ran until commit a4e34d1 (section 2.5). Their figures from the clean-clone run of a4e34d1, whose cdac is the present one, are given below, in LSB of the array's own full scale.
 
 | Figure | slow | typical | fast |
 |---|---|---|---|
@@ -108,7 +115,7 @@ The array bench drives the extracted cdac with its array driver, comparator and 
 | DNL at codes 383/384 | -0.20 / +0.06 | -0.06 / -0.12 | -0.12 / -0.22 |
 | full_scale_error_pct | -0.01 | -0.64 | -1.70 |
 
-The array is meant to hold every major-carry DNL within 0.25 LSB. It does at slow and typical, and misses at fast by 0.03 LSB (code 255). The schematic, which carries no wire load, gives -0.32 LSB at typical, -0.19 LSB at slow and -0.97 LSB at fast in the same bench (scratch run at commit e9c93b8, `signoff sim signoff/cdac.toml array --schematic`); what is known of the difference is in doc/failures.rst, entry 28. At slow, bit 7 shares with a time constant of about 1.35 ns and leaves about 0.46 mV of its step at the next decision (scratch transient of the array bench at slow). The attempts are recorded in doc/failures.rst, entries 20, 28 and 29.
+The array is meant to hold every major-carry DNL within 0.25 LSB. It does at slow and typical, and misses at fast by 0.03 LSB (code 255), which stands in signoff/pending. The schematic, which carries no wire load, gives -0.32 LSB at typical, -0.19 LSB at slow and -0.97 LSB at fast in the same bench (scratch run at commit e9c93b8, `signoff sim signoff/cdac.toml array --schematic`); what is known of the difference is in doc/failures.rst, entry 28. At slow, bit 7 shares with a time constant of about 1.35 ns and leaves about 0.46 mV of its step at the next decision (scratch transient of the array bench at slow). The attempts are recorded in doc/failures.rst, entries 20, 28 and 29.
 
 ### 2.3 Crossings of the ranges
 
@@ -128,12 +135,62 @@ The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that 
 
 ### 2.5 Run time
 
-CPU time of the supply bench (4.6 frames at typical, one ngspice thread, `/usr/bin/time` on `signoff sim` at commit 8e038c7, with other simulations sharing the machine): 184.3 s on the extracted cdac against 141.2 s with `--schematic` (the cdac schematic without wire loads), so about 40 s and 31 s a conversion. The same bench took 96.6 s and 74.5 s on the earlier array in an earlier session. Two array benches at typical, run side by side here on the earlier array's extraction and on the present one, had each finished 14 of their 32 runs after five minutes, so the difference is the machine's. The whole of `.ci/run` took 29.9 minutes in the run above, on its own on the 8 cores, and 25.8 minutes for commit 8e038c7, which drove the complements of bits 4 to 0 from the true output and ran the same benches; the margin to 30 minutes is thin on this machine. A third clean-clone run, of commit 6fb57ae (documents only after e9c93b8), took 30.3 minutes, over the limit. layout/merge.py now writes the MIM units of each bit and each size on each side of Cs as one device with the same area and perimeter, which removes 435 internal nodes, and the clean-clone run of a4e34d1 took 27.4 minutes (sine runs 910 to 940 s, converter spec check 1429 s, array spec check 1306 s). The longest items were the three sine runs, 1013 to 1060 s each, and the drawn array's spec check, three array benches in 1474 s of wall time on two cores, beside the converter's 1590 s on six. KLayout DRC of the array took 89 s on one thread.
+The whole of `.ci/run` on a clean clone of a8e972e took 25.0 minutes on the 8 cores: 63 s to install and build, then the two sign-offs side by side with the tests beside them. The converter's spec check took 1253 s, 10,550 s of single-thread jobs, the longest the three sine runs at 999 to 1020 s; the agreement runs took 404 to 413 s each (dc8 on transistors and the model's block runs) and the model runs 157 to 159 s. Its three planted faults then took 183 s, the model fault's three samples side by side. The drawn array's sign-off (DRC, LVS, extraction, the array bench's end thresholds and its layout fault) took 8.6 minutes on one core beside it.
 
+The clean-clone run of 54d73a2, with the converter on eight jobs, took 32.1 minutes: signoff gave each of the three faults two of the eight, so the model fault ran its samples in two rounds (338 s), and the four long dc8 runs of row linearity_common_mode were started last, after the twenty short offset runs, and the last of them ended 216 s after every other run. The converter now takes nine jobs (three a fault) and its project rows start with linearity_common_mode. While the drawn array's check runs, ten single-thread jobs share the 8 cores.
+
+Before the model was built, the clean-clone runs took 25.8 (8e038c7), 29.9 (e9c93b8), 30.3 (6fb57ae) and 27.4 minutes (a4e34d1, MIM units merged in the simulated netlist), with the array bench's 32 forced runs a corner in the sign-off (about 650 s each). The sign-off now runs its two end thresholds (about 75 s a corner) and `make array-carry` the rest (doc/failures.rst, entry 32). CPU time of the supply bench at commit 8e038c7 (4.6 frames at typical, `/usr/bin/time` on `signoff sim`): 184.3 s on the extracted cdac against 141.2 s on the cdac schematic, so about 40 s and 31 s a conversion. The machine's speed varied by about 15 % between identical runs.
+
+### 2.6 Converter model
+
+siachargeshare/model.py steps through a conversion by charge conservation at P and N. The capacitance matrix over P, N and the two plates of each bit is read from the simulated netlist (the extracted cdac's wires as drawn, each MIM device at the value that the corner and the sample's draw give it). Unconnected plates are held at their precharge voltages; connecting bit k merges its plates with P and N with the polarity of the last decision, and the two node voltages follow from the conserved charges. Each decision compares P - N, plus comparator noise, with the offset at that decision's common mode. The held input carries the sampled error and kT/C noise.
+
+Its parameters come from block simulations that the same bench makes, at its own corner and mismatch sample, through signoff's header and netlist (benches/model, siachargeshare/blocks.py). Every deck instantiates the comparator and the cdac first and in the same order, so they take the same mismatch draw in every deck. Every deck prints its devices' draws, and the bench stops if two decks differ.
+
+| Parameter | Block run | Slow, sample 1 | Typical |
+|---|---|---|---|
+| capacitance matrix | the extracted netlist, MIM values from a short run | P and N 6.22 pF to fixed nets, 0.25 pF between them | 5.81 pF, 0.25 pF |
+| switch capacitance of each bit, a plate | four forced runs: pairs 2 LSB apart at full scale (code 511) and at mid-scale (code 257), attenuation from sampled P - N to each decision | 106.9 fF (bit 7) to 1.8 fF (bit 0) | 224 fF (bit 7) |
+| plate voltages of each bit and polarity, and their slope with the joined node | the same runs, P - N and common mode after each bit | slope -1.2 mV/V | slope -1.1 mV/V |
+| comparator offset at the first and last decision's common mode | bisection of the comparator in the sample, at the forced runs' common modes | -0.45 mV at 0.597 V | -0.02 mV at 0.597 and 0.609 V |
+| comparator noise, an estimate | .noise at the start of regeneration, over 1/(2 x integration time) | 159 uV rms | 185 uV rms |
+| kT/C noise | Cs and P/N capacitance | 32 uV rms | 36 uV rms |
+| sampled error against level and slope | bootstrap and cdac, nine frames of a near-Nyquist sine | delay -0.95 ns, gain error -0.08 % | delay -0.67 ns, gain error -0.10 % |
+
+The model bench then converts a 4096-point coherent sine at -1 dBFS in bin 1967 (2.401 MHz) and a noiseless ramp of 64 points an LSB, and prints sndr_db, dnl_max_lsb, inl_max_lsb and missing codes. The agreement bench runs dc8 on transistors and the model at the same eight inputs, each with that run's own blocks, and prints code_error_lsb; it also prints the model's SNDR, DNL and INL at its corner. Figures of the clean-clone run of a8e972e are given below.
+
+| Figure | slow, samples 1, 2, 3 | typical | fast |
+|---|---|---|---|
+| SNDR, model | 54.25, 53.66, 53.80 dB | 54.01 dB | 53.87 dB |
+| largest DNL, model | 0.17, 0.53, 0.66 LSB | 0.18 LSB | 0.27 LSB |
+| largest INL, model | 0.21, 0.38, 0.50 LSB | 0.27 LSB | 0.34 LSB |
+| comparator offset in the sample | -0.45, -1.39, -1.80 mV | | |
+| code error against dc8 on transistors | | 0 LSB | 0 LSB (slow 0 LSB) |
+
+The DNL stretch goal of 0.5 LSB is missed in the two samples with the largest offset, at code 255. The comparator sees the whole held difference at the first decision and 0.53 of it at the last (forced runs at slow), so an offset moves the last decisions' thresholds about twice as far as the first's, about 0.29 LSB of mid-scale DNL a mV. The typical and fast columns and the slow code error come from the agreement bench, whose runs carry no mismatch.
+
+### 2.7 Control logic and figure of merit
+
+rtl/sar_control.sv counts the frame with a down-counter and loads data[8:0] and each half of polp/poln through a clock gate (rtl/clock_gate.sv, the kit's sg13g2_lgcp_1 in the flow), which clocks them in 1 and 5 cycles of 12. Every output that reaches the analog core comes straight from a register or from the two glitch-free gates (track and cmp_clk). Before the change was committed, the gated RTL gave the former RTL's outputs before and after every clock edge over 5,000,000 random cycles in Verilator and 300,000 in Icarus, with en falling at random phases (scratch runs).
+
+The logic bench (tests/logic/logic_tb.sv, Verilator) wraps sar_control in a charge-sharing model of the converter and an ideal reference, and checks the frame at every edge, the codes of 294 inputs including both ends, mid-scale and 110 % of full scale, 49 wake-ups spread over the clock cycle and 35 conversions cut by en. The reset test (Icarus) counts unknown outputs at every edge after en first falls. In the clean-clone run of a8e972e: 0 failures in 9,325 frame samples and 0 unknowns in 1,190 checks.
+
+The flow script (flow/flow.py) runs the kit's stock OpenROAD flow for ihp-sg13g2 with CORNERS = slow fast, the slow and fast Liberty files, a 5 % derate in the SDC and the items of `signoff help closing`, on one thread, and reads the routed timing with one corner loaded at a time: setup slack 1.105 ns at slow (1.252 ns at fast), hold slack 0.114 ns at fast (0.274 ns at slow), no routing violation, in 211 s. `make flow-power` reports the routed logic at typical (sg13g2_stdcell_typ_1p20V_25C) with the activity of the logic bench (about 23 us of conversions at 5 MS/s with one power-down) read into OpenSTA. At commit a8e972e it gives 199.0 uW in all: 72.8 uW in the clock network, 101.2 uW in the registers and 25.1 uW in the other logic, for 238 cells (42 flip-flops and 3 clock gates) on 18,303 um2 of die. The same report on the logic before the clock gating, with the same activity, gave 244.5 uW (58.5 uW clock, 165.8 uW registers) for 248 cells and 44 flip-flops (scratch run).
+
+The figure of merit at 5 MS/s and typical is given below.
+
+| Part | Power | Source |
+|---|---|---|
+| analog supply, 48.08 uA at 1.20 V | 57.7 uW | supply bench, transistors with the extracted cdac, CI a8e972e |
+| reference pin, 15.12 uA at 1.00 V | 15.1 uW | the same run |
+| control logic | 199.0 uW | `make flow-power`, routed netlist with the logic bench's activity, a8e972e |
+| total | 271.8 uW | |
+
+With the model's SNDR at typical, 54.01 dB for a -1 dBFS sine near Nyquist (agreement bench, CI a8e972e), the effective number of bits is (54.01 - 1.76) / 6.02 = 8.68, and the figure of merit P / (2^ENOB f_s) is 132.6 fJ a conversion step, or 35.5 fJ without the logic. The logic's 60 MHz clock tree and registers take most of the power.
 
 ## 3 Build and sign-off
 
-The project needs the machine's `signoff` command, which is its sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs ngspice 45 with d_cosim, Verilator, Magic, netgen and KLayout, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and a C++ compiler, and Python 3 with numpy, gdstk and pytest. `.ci/run` installs the Debian and Python packages at the versions it names.
+The project needs the machine's `signoff` command, which is its sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and a C++ compiler, and Python 3 with numpy, gdstk and pytest (matplotlib for the plots only). `.ci/run` installs the Debian and Python packages at the versions it names.
 
 ```
 make build                                   # control logic, drawn cdac and its merged extraction
@@ -145,11 +202,32 @@ One bench at one corner, while designing:
 
 ```
 make sim BENCH=dc8 CORNER=slow
+signoff sim signoff/siachargeshare.toml model --corner slow --samples 3
 ```
 
-Other targets are `make layout` (the GDS and the merged extraction, part of `make build`), `make tables` (the sizing tables of tables/, from the kit's models at the three corners) and `make cm-recovery` (a conversion at 0.30 V common mode, then two at 0.60 V). The GDS and the extraction stay in build/ and are never committed.
+The other targets are listed below. The GDS, the extraction and the flow's output stay in build/ and are never committed.
 
-Two planted faults check that the sign-off catches a designer's slip. tests/cases/faults/bootstrap_well_on_vdd.patch ties the nwell of the top-plate switch to vdd, which row bootstrap_junction catches. tests/cases/faults/layout_bit6_column_to_bit5.patch draws one column of bit 6 as bit 5, which LVS catches.
+| Target | Job |
+|---|---|
+| `make layout` | the GDS and the merged extraction, part of `make build` |
+| `make tables` | the sizing tables of tables/, from the kit's models at the three corners |
+| `make logic` | the logic bench (Verilator) and the reset test (Icarus) |
+| `make logic-vcd VCD=file` | the logic bench's activity as a VCD, for the power report |
+| `make flow` | the OpenROAD flow of sar_control at slow and fast, with its slack and violations |
+| `make flow-power` | the routed logic's power at typical with the logic bench's activity |
+| `make array-carry CORNER=c` | the array bench with the bit weights and major carries (32 runs) |
+| `make overrange CORNER=c` | 110 % of full scale in each sign, then mid-scale |
+| `make cm-recovery CORNER=c` | a conversion at 0.30 V common mode, then two at 0.60 V |
+| `python3 doc/plots.py ...` | the datasheet's plots from a sign-off run |
+
+Four planted faults check that the sign-off catches a designer's slip, each a patch in tests/cases/faults/ that signoff applies to a copy of the project.
+
+| Fault | Slip | Caught by |
+|---|---|---|
+| bootstrap_well_on_vdd | nwell of the top-plate switch tied to vdd | row bootstrap_junction |
+| comparator_pair_width | one device of the comparator's input pair at half width | row sndr (model) |
+| logic_valid_on_first_frame | valid loaded from the frame start, so it strobes before the first conversion | row logic_bench |
+| layout_bit6_column_to_bit5 | one column of bit 6 drawn as bit 5 | LVS (signoff/cdac.toml) |
 
 ## 4 Tests
 
@@ -157,11 +235,15 @@ Two planted faults check that the sign-off catches a designer's slip. tests/case
 make test                                    # python3 -m pytest -q tests
 ```
 
-The tests hold the measurement code (code extraction, endpoint fit, FFT SNDR, switch gaps, the array thresholds, weights and carry DNL) and the bench post-processing to signals with known answers, and hold garbled or missing input to a clear error.
+The tests hold the measurement code (code extraction, endpoint fit, FFT SNDR, switch gaps, trip points, the array thresholds, weights and carry DNL), the bench post-processing, the readers of the model's block runs and the model itself to known answers, and hold garbled or missing input to a clear error. The model's tests give the ideal transfer from ideal parameters, 0.26 LSB of mid-scale DNL from 1 mV of comparator offset, the DNL of a known weight error of bit 7 and of bit 0, a full scale that follows the precharge voltage, and the parameters of a known converter back from its own forced runs. The logic bench and the reset test run in the sign-off (bench logic).
 
 ## 5 Open items
 
-Every item that is not met or not built yet stands in signoff/pending, which `.ci/run` prints. In short, the Python model of the converter (rows sndr, model_agreement and the two stretch rows), the logic bench, the reset test and the OpenROAD flow of the control logic, the planted fault that moves a model figure, the planted logic fault and the datasheet are not built yet. The supply current exceeds 50 uA at fast (58.0 uA), where no row holds it, and the drawn array's major-carry DNL misses its 0.25 LSB target at fast by 0.03 LSB (section 2.2).
+Every item that is not met or not built yet stands in signoff/pending, which `.ci/run` prints. No row of the specification that gates the sign-off is open: both configurations end SIGNOFF PASS. Three figures that no gating row holds are missed, and stand in the pending list with their reasons:
+
+- The drawn array's major-carry DNL is meant to stay within 0.25 LSB, and reaches 0.28 LSB at fast (code 255, `make array-carry`, section 2.2). A further cut of bit 7's time constant needs about a quarter more switch width, an estimated 2.5 uA of supply where 1.9 uA is left at typical, or a later comparator strobe, which changes the frame (doc/failures.rst, entries 20, 28 and 29).
+- The model's DNL misses the 0.5 LSB stretch goal in two of three samples at slow (0.53 and 0.66 LSB at code 255), where the comparator's offset is -1.4 and -1.8 mV. The offset sigma of 0.94 mV meets its own 1 mV budget, which gives about 0.27 LSB of mid-scale DNL a sigma, and no row allows trim or calibration.
+- The supply current at fast is 58.0 uA, where only the stretch row holds it (50 uA is the specification's limit at typical).
 
 ## 6 Documents
 
@@ -169,7 +251,8 @@ The documents of the design are listed below.
 
 | File | Content |
 |---|---|
-| doc/design_review.rst | review cases of the plan, of the first cut and of the per-bit precharge, their fixes and the runs that cover them |
+| doc/datasheet.rst | the converter's datasheet: pins, electrical characteristics with every row of the specification, timing, power-down, ranges and the departures from the published design |
+| doc/design_review.rst | review cases of the plan, of the first cut, of the per-bit precharge and of the model and logic, their fixes and the runs that cover them |
 | doc/failures.rst | design failures met while building the converter, with cause and fix, and the attempts at a missed target |
-| doc/cdac_layout.png | the drawn cdac, made by layout/plot.py |
+| doc/*.png | the datasheet's plots, made by doc/plots.py, and the drawn cdac, made by layout/plot.py |
 | tables/ | gm/ID, switch on-resistance and inverter delay at the three corners, generated by tools/tables.py |
