@@ -15,13 +15,6 @@ from siachargeshare import blocks, measure, model, post
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 
 
-def _environment(name):
-    value = os.environ.get(name)
-    if value is None:
-        raise measure.MeasureError(f"{name} is not set; run this from a signoff bench")
-    return value
-
-
 def _print(name, value):
     print(f"{name} = {value:.6g}")
 
@@ -62,7 +55,7 @@ def _parameters(folder):
 # ------------------------------------------------------------------------------
 
 def model_bench():
-    folder = pathlib.Path(_environment("SIGNOFF_DIR"))
+    folder = pathlib.Path(blocks.environment("SIGNOFF_DIR"))
     parameters = _parameters(folder)
 
     codes, signal_bin = model.sine_codes(parameters, seed=1 + _seed())
@@ -108,15 +101,15 @@ def _dc8_deck(folder):
         raise measure.MeasureError("dc8.sp includes a file that the agreement bench can't place")
     deck = folder / "dc8.sp"
     deck.write_text(f"{lines[0]}\n"
-                    f".include {_environment('SIGNOFF_HEADER')}\n"
-                    f".include {_environment('SIGNOFF_NETLIST')}\n"
+                    f".include {blocks.environment('SIGNOFF_HEADER')}\n"
+                    f".include {blocks.environment('SIGNOFF_NETLIST')}\n"
                     f"{body}\n")
     return deck
 
 
 def agreement_bench():
-    folder = pathlib.Path(_environment("SIGNOFF_DIR"))
-    vdd = float(_environment("SIGNOFF_VDD"))
+    folder = pathlib.Path(blocks.environment("SIGNOFF_DIR"))
+    vdd = float(blocks.environment("SIGNOFF_VDD"))
     blocks.run_deck(_dc8_deck(folder), folder)
     record = measure.read_wrdata(folder / "dc8.txt")
     inputs, codes = post.dc8_codes(record, vdd)

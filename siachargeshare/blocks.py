@@ -168,7 +168,7 @@ def capacitance_matrix(elements, mim_values, nets=PLATE_NETS):
 # Corner and decks
 # ------------------------------------------------------------------------------
 
-def _environment(name):
+def environment(name):
     value = os.environ.get(name)
     if value is None:
         raise measure.MeasureError(f"{name} is not set; run this from a signoff command bench")
@@ -187,17 +187,17 @@ def _number(text, name):
 
 def corner():
     """The corner and sample that signoff has set for this command."""
-    seed = _environment("SIGNOFF_SEED").strip()
+    seed = environment("SIGNOFF_SEED").strip()
     setting = {
-        "folder":  pathlib.Path(_environment("SIGNOFF_DIR")),
-        "header":  pathlib.Path(_environment("SIGNOFF_HEADER")),
-        "netlist": pathlib.Path(_environment("SIGNOFF_NETLIST")),
-        "corner":  _environment("SIGNOFF_CORNER"),
+        "folder":  pathlib.Path(environment("SIGNOFF_DIR")),
+        "header":  pathlib.Path(environment("SIGNOFF_HEADER")),
+        "netlist": pathlib.Path(environment("SIGNOFF_NETLIST")),
+        "corner":  environment("SIGNOFF_CORNER"),
         "seed":    int(seed) if seed else None,
     }
     for key, name in (("vdd", "SIGNOFF_VDD"), ("vref", "SIGNOFF_VREF"), ("vcm", "SIGNOFF_VCM"),
                       ("temp_c", "SIGNOFF_TEMP")):
-        setting[key] = _number(_environment(name), name)
+        setting[key] = _number(environment(name), name)
     return setting
 
 
@@ -368,15 +368,6 @@ def mim_values(printed, elements, instance="xdac"):
     return values
 
 
-def _crossings(time, values, level, rising):
-    if rising:
-        index = np.flatnonzero((values[:-1] < level) & (values[1:] >= level))
-    else:
-        index = np.flatnonzero((values[:-1] >= level) & (values[1:] < level))
-    fraction = (level - values[index]) / (values[index + 1] - values[index])
-    return time[index] + fraction * (time[index + 1] - time[index])
-
-
 def weights_run(path, vdd, strobes=9):
     """Residue, common mode and decision before each strobe of one weights run.
 
@@ -388,8 +379,8 @@ def weights_run(path, vdd, strobes=9):
         if column not in record:
             raise measure.MeasureError(f"{path}: no column {column}")
     time = record["time"]
-    rises = _crossings(time, record["v(cmp_clk)"], vdd / 2, True)
-    falls = _crossings(time, record["v(cmp_clk)"], vdd / 2, False)
+    rises = measure.crossings(time, record["v(cmp_clk)"], vdd / 2, True)
+    falls = measure.crossings(time, record["v(cmp_clk)"], vdd / 2, False)
     if rises.size != strobes or falls.size != strobes:
         raise measure.MeasureError(f"{path}: {rises.size} rising and {falls.size} falling strobe "
                                    f"edges, the run makes {strobes}")
@@ -462,37 +453,29 @@ def noise_estimate(bias, path):
 
 
 def sampling_fit(path, vdd):
-    """Sampled P - N error against the source at each falling edge of track.
-
-    held - v = offset + gain v + cubic v^3 + (delay + curvature v^2) dv/dt,
-    with v and dv/dt the source difference at the edge and P - N held half a
-    clock later, the terms of the bootstrap bench.
-    """
+    """Sampled P - N error against the source, fitted as the bootstrap bench does."""
     record = measure.read_wrdata(path)
     for column in ("v(track)", "v(sinp)", "v(sinn)", "v(p)", "v(n)"):
         if column not in record:
             raise measure.MeasureError(f"{path}: no column {column}")
-    time = record["time"]
-    instants = _crossings(time, record["v(track)"], vdd / 2, False)
-    instants = instants[(instants > FIRST_FRAME) & (instants + HOLD_DELAY <= time[-1])]
-    if instants.size < 8:
-        raise measure.MeasureError(f"{path}: {instants.size} complete samples, the fit needs 8")
-    source = record["v(sinp)"] - record["v(sinn)"]
-    inputs = np.interp(instants, time, source)
-    slopes = (np.interp(instants + 0.5e-9, time, source)
-              - np.interp(instants - 0.5e-9, time, source)) / 1e-9
-    errors = np.interp(instants + HOLD_DELAY, time, record["v(p)"] - record["v(n)"]) - inputs
+    try:
+        sampled = measure.sampled_error(record["time"], record["v(track)"],
+                                        record["v(sinp)"] - record["v(sinn)"],
+                                        record["v(p)"] - record["v(n)"], vdd,
+                                        FIRST_FRAME, HOLD_DELAY)
+    except measure.MeasureError as error:
+        raise measure.MeasureError(f"{path}: {error}") from None
 
-    # slopes in V/ns keep the columns of one size
-    terms = np.column_stack([np.ones_like(inputs), inputs, inputs ** 3, slopes * 1e-9,
-                             inputs ** 2 * slopes * 1e-9])
-    fit, _, rank, singular = np.linalg.lstsq(terms, errors, rcond=None)
-    if rank < terms.shape[1] or singular[0] / singular[-1] > 1e4:
+    # the model takes the terms alone, so their columns in V and V/ns must
+    # also stand apart as they are
+    inputs, slopes = sampled.inputs, sampled.slopes * 1e-9
+    columns = np.column_stack([np.ones_like(inputs), inputs, inputs ** 3, slopes,
+                               inputs ** 2 * slopes])
+    singular = np.linalg.svd(columns, compute_uv=False)
+    if singular[0] / singular[-1] > 1e4:
         raise measure.MeasureError(f"{path}: the samples do not spread over input level and slope")
-    residual = errors - terms @ fit
-    return {"offset_v": float(fit[0]), "gain": float(fit[1]), "cubic_per_v2": float(fit[2]),
-            "delay_s": float(fit[3] * 1e-9), "delay_curvature_s_per_v2": float(fit[4] * 1e-9),
-            "residual_v": float(np.sqrt(np.mean(residual ** 2))), "samples": int(instants.size)}
+    return {**sampled.terms, "residual_v": sampled.residual_v,
+            "samples": int(sampled.instants.size)}
 
 
 # ------------------------------------------------------------------------------

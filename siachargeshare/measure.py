@@ -180,7 +180,8 @@ def _columns(record, names):
     return columns
 
 
-def _crossings(time, values, threshold, rising):
+def crossings(time, values, threshold, rising):
+    """Times at which values cross threshold, rising or falling, interpolated."""
     high = values >= threshold
     if rising:
         index = np.flatnonzero(~high[:-1] & high[1:])
@@ -212,10 +213,10 @@ def extract_codes(record, vdd, strobe="v(valid)", bits=DATA_BITS):
     time, strobe_wave, *bit_waves = _columns(record, ("time", strobe, *bits))
     threshold = vdd / 2
 
-    rises = _crossings(time, strobe_wave, threshold, rising=True)
+    rises = crossings(time, strobe_wave, threshold, rising=True)
     if rises.size == 0:
         raise MeasureError(f"strobe {strobe} never rises through {threshold:g} V")
-    falls = _crossings(time, strobe_wave, threshold, rising=False)
+    falls = crossings(time, strobe_wave, threshold, rising=False)
     next_fall = np.searchsorted(falls, rises, side="right")
     complete = next_fall < falls.size
     if not complete.any():
@@ -489,6 +490,57 @@ def array_figures(runs, vref, design_ratio=1.60, bits=9, carries=True):
 
 
 # ------------------------------------------------------------------------------
+# Sampled error
+# ------------------------------------------------------------------------------
+
+SAMPLED_TERMS = ("offset_v", "gain", "cubic_per_v2", "delay_s", "delay_curvature_s_per_v2")
+
+
+@dataclasses.dataclass(frozen=True)
+class SampledError:
+    instants:   np.ndarray      # falling edges of track
+    inputs:     np.ndarray      # source difference at each edge
+    slopes:     np.ndarray      # its slope, V/s
+    errors:     np.ndarray      # held P - N less the input
+    terms:      dict            # SAMPLED_TERMS
+    residual_v: float
+
+
+def sampled_error(time, track, source, held, vdd, after, hold_delay, least=8):
+    """Sampled P - N error against the source, and its fit over level and slope.
+
+    held - v = offset + gain v + cubic v^3 + (delay + curvature v^2) dv/dt,
+    with v and dv/dt the source difference at each falling edge of track
+    after the time after, and P - N read hold_delay later.
+    """
+    time = _finite_array(time, "time")
+    instants = crossings(time, _finite_array(track, "track"), vdd / 2, rising=False)
+    instants = instants[(instants > after) & (instants + hold_delay <= time[-1])]
+    if instants.size < least:
+        raise MeasureError(f"{instants.size} complete samples, the fit needs {least}")
+    source = _finite_array(source, "source")
+    inputs = np.interp(instants, time, source)
+    slopes = (np.interp(instants + 0.5e-9, time, source)
+              - np.interp(instants - 0.5e-9, time, source)) / 1e-9
+    errors = np.interp(instants + hold_delay, time, _finite_array(held, "held")) - inputs
+
+    # slopes in V/ns keep the columns of one size
+    columns = np.column_stack([np.ones_like(inputs), inputs, inputs ** 3, slopes * 1e-9,
+                               inputs ** 2 * slopes * 1e-9])
+    norms = np.linalg.norm(columns, axis=0)
+    if np.any(norms == 0):
+        raise MeasureError("the samples do not spread over input level and slope")
+    fit, _, rank, _ = np.linalg.lstsq(columns, errors, rcond=None)
+    scaled = np.linalg.svd(columns / norms, compute_uv=False)
+    if rank < columns.shape[1] or scaled[-1] < 1e-4 * scaled[0]:
+        raise MeasureError("the samples do not spread over input level and slope")
+    values = (fit[0], fit[1], fit[2], fit[3] * 1e-9, fit[4] * 1e-9)
+    return SampledError(instants=instants, inputs=inputs, slopes=slopes, errors=errors,
+                        terms={name: float(value) for name, value in zip(SAMPLED_TERMS, values)},
+                        residual_v=float(np.sqrt(np.mean((errors - columns @ fit) ** 2))))
+
+
+# ------------------------------------------------------------------------------
 # Comparator trip points
 # ------------------------------------------------------------------------------
 
@@ -567,10 +619,10 @@ def nonoverlap_ns(record, opening, closing, vdd):
 
     gaps = []
     for close_wave in close_waves:
-        closes = _crossings(time, close_wave, threshold, rising=True)
+        closes = crossings(time, close_wave, threshold, rising=True)
         for open_wave in open_waves:
-            falls = _crossings(time, open_wave, threshold, rising=False)
-            rises = _crossings(time, open_wave, threshold, rising=True)
+            falls = crossings(time, open_wave, threshold, rising=False)
+            rises = crossings(time, open_wave, threshold, rising=True)
 
             # state of the opening signal at each closing edge
             last_fall = _last_edge(falls, closes)

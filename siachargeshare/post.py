@@ -270,36 +270,20 @@ def bootstrap():
         _print(figure, value)
 
     # sampled P/N error against the source at each falling edge of track
-    level = vdd / 2
-    track = volts("track")
-    falls = np.flatnonzero((track[:-1] >= level) & (track[1:] < level))
-    instants = time[falls] + (track[falls] - level) / (track[falls] - track[falls + 1]) \
-        * (time[falls + 1] - time[falls])
-    instants = instants[(instants > frame) & (instants + hold_delay <= time[-1])]
-    if instants.size < 8:
-        raise measure.MeasureError(f"{instants.size} complete samples, the fit needs 8")
-    source = volts("sinp") - volts("sinn")
-    inputs = np.interp(instants, time, source)
-    slopes = (np.interp(instants + 0.5e-9, time, source)
-              - np.interp(instants - 0.5e-9, time, source)) / 1e-9
-    errors = np.interp(instants + hold_delay, time, volts("p") - volts("n")) - inputs
-    for instant, value, slope, error in zip(instants, inputs, slopes, errors):
+    sampled = measure.sampled_error(time, volts("track"), volts("sinp") - volts("sinn"),
+                                    volts("p") - volts("n"), vdd, frame, hold_delay)
+    for instant, value, slope, error in zip(sampled.instants, sampled.inputs, sampled.slopes,
+                                            sampled.errors):
         print(f"sample at {instant * 1e9:8.2f} ns: input {value:+.5f} V, "
               f"{slope * 1e-6:+7.3f} V/us, error {error * 1e3:+.4f} mV")
-
-    # offset + gain x v + cubic x v^3 + (delay + curvature x v^2) x dv/dt
-    terms = np.column_stack([np.ones_like(inputs), inputs, inputs ** 3, slopes * 1e-9,
-                             inputs ** 2 * slopes * 1e-9])
-    fit, _, rank, _ = np.linalg.lstsq(terms, errors, rcond=None)
-    if rank < terms.shape[1]:
-        raise measure.MeasureError("the samples do not spread over input level and slope")
-    _print("sample_offset_mv", fit[0] * 1e3)
-    _print("sample_gain_error_pct", fit[1] * 100)
-    _print("sample_cubic_per_v2", fit[2])
-    _print("sample_delay_ps", fit[3] * 1e3)
-    _print("sample_delay_curvature_ps_per_v2", fit[4] * 1e3)
-    _print("sample_fit_residual_uv", np.sqrt(np.mean((errors - terms @ fit) ** 2)) * 1e6)
-    _print("sample_error_max_mv", np.max(np.abs(errors)) * 1e3)
+    terms = sampled.terms
+    _print("sample_offset_mv", terms["offset_v"] * 1e3)
+    _print("sample_gain_error_pct", terms["gain"] * 100)
+    _print("sample_cubic_per_v2", terms["cubic_per_v2"])
+    _print("sample_delay_ps", terms["delay_s"] * 1e12)
+    _print("sample_delay_curvature_ps_per_v2", terms["delay_curvature_s_per_v2"] * 1e12)
+    _print("sample_fit_residual_uv", sampled.residual_v * 1e6)
+    _print("sample_error_max_mv", np.max(np.abs(sampled.errors)) * 1e3)
 
 
 BENCHES = {"sine": sine, "dc8": dc8, "overrange": overrange, "wakeup": wakeup,
