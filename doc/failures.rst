@@ -613,3 +613,19 @@ now takes the two end thresholds that the full-scale row needs (four runs,
 about 75 s a corner), and the bit weights and major carries are run by
 ``make array-carry CORNER=...``. The model's forced pairs keep the weights
 in the sign-off at every corner, through the agreement bench.
+
+33 Wakeup bench past its time-out in CI
+=======================================
+
+The CI run of 951765c ended in SIGNOFF FAIL: at slow, the wakeup bench's
+ngspice run had not finished after its 10 minutes, so row wakeup had no
+value there. The clean-clone run of the same commit on this machine took
+451 to 472 s for the three wakeup runs and 944 to 1011 s for the sine runs
+(of 25 minutes), with ten single-thread jobs on 8 cores; in the CI run the
+drawn array's DRC took 390 s against 294 s, so that machine ran about a
+third slower, and the wakeup run at slow passed 600 s. Two simulations of
+the whole converter had been given time-outs only 1.3 and 1.5 times their
+run time. Fix: patience = 2 doubles every simulation's time-out (wakeup
+20 minutes, sine 50), and .ci/run gives the converter one job more than
+the machine's cores (nine at most), so that a machine with fewer cores
+does not slow every simulation by running nine jobs at once.

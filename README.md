@@ -137,7 +137,9 @@ The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that 
 
 The whole of `.ci/run` on a clean clone of a8e972e took 25.0 minutes on the 8 cores: 63 s to install and build, then the two sign-offs side by side with the tests beside them. The converter's spec check took 1253 s, 10,550 s of single-thread jobs, the longest the three sine runs at 999 to 1020 s; the agreement runs took 404 to 413 s each (dc8 on transistors and the model's block runs) and the model runs 157 to 159 s. Its three planted faults then took 183 s, the model fault's three samples side by side. The drawn array's sign-off (DRC, LVS, extraction, the array bench's end thresholds and its layout fault) took 8.6 minutes on one core beside it.
 
-The clean-clone run of 54d73a2, with the converter on eight jobs, took 32.1 minutes: signoff gave each of the three faults two of the eight, so the model fault ran its samples in two rounds (338 s), and the four long dc8 runs of row linearity_common_mode were started last, after the twenty short offset runs, and the last of them ended 216 s after every other run. The converter now takes nine jobs (three a fault) and its project rows start with linearity_common_mode. While the drawn array's check runs, ten single-thread jobs share the 8 cores.
+The clean-clone run of 54d73a2, with the converter on eight jobs, took 32.1 minutes: signoff gave each of the three faults two of the eight, so the model fault ran its samples in two rounds (338 s), and the four long dc8 runs of row linearity_common_mode were started last, after the twenty short offset runs, and the last of them ended 216 s after every other run. The converter now takes one job more than the machine's cores, nine at most (three a fault on 8 cores), and its project rows start with linearity_common_mode. While the drawn array's check runs, ten single-thread jobs share the 8 cores.
+
+The CI run of 951765c failed: the wakeup run at slow passed its 10-minute time-out on a machine about a third slower than the one above (the drawn array's DRC took 390 s against 294 s). Every simulation of the converter now has twice its bench's minutes (patience = 2 in signoff/siachargeshare.toml; doc/failures.rst, entry 33).
 
 Before the model was built, the clean-clone runs took 25.8 (8e038c7), 29.9 (e9c93b8), 30.3 (6fb57ae) and 27.4 minutes (a4e34d1, MIM units merged in the simulated netlist), with the array bench's 32 forced runs a corner in the sign-off (about 650 s each). The sign-off now runs its two end thresholds (about 75 s a corner) and `make array-carry` the rest (doc/failures.rst, entry 32). CPU time of the supply bench at commit 8e038c7 (4.6 frames at typical, `/usr/bin/time` on `signoff sim`): 184.3 s on the extracted cdac against 141.2 s on the cdac schematic, so about 40 s and 31 s a conversion. The machine's speed varied by about 15 % between identical runs.
 
