@@ -416,17 +416,22 @@ def trip_points(path):
             for name, point in found.items()}
 
 
-def noise_bias(path):
-    """Comparator state at the start of regeneration, from the bias transient."""
+def _one_row(path, names):
+    """The named columns of a table that its deck writes as one row."""
     table = measure.read_table(path)
-    names = ("common_mode", "edge", "start", "integration", "p", "n", "clock", "xn", "xp",
-             "son", "sop", "tail")
     missing = [name for name in names if name not in table]
     if missing:
         raise measure.MeasureError(f"{path}: no column {', '.join(missing)}")
-    if table["start"].size != 1:
-        raise measure.MeasureError(f"{path}: {table['start'].size} rows, the deck writes one")
-    bias = {name: float(table[name][0]) for name in names}
+    rows = {table[name].size for name in names}
+    if rows != {1}:
+        raise measure.MeasureError(f"{path}: {max(rows)} rows, the deck writes one")
+    return {name: float(table[name][0]) for name in names}
+
+
+def noise_bias(path):
+    """Comparator state at the start of regeneration, from the bias transient."""
+    bias = _one_row(path, ("common_mode", "edge", "start", "integration", "p", "n", "clock",
+                           "xn", "xp", "son", "sop", "tail"))
     if not 0 < bias["integration"] < TCLK / 2:
         raise measure.MeasureError(f"{path}: integration time {bias['integration']:.3g} s is "
                                    "outside the evaluation half cycle")
@@ -435,14 +440,7 @@ def noise_bias(path):
 
 def noise_estimate(bias, path):
     """Input-referred comparator noise over the integration bandwidth."""
-    table = measure.read_table(path)
-    names = ("tail", "clock", "rms", "output_rms")
-    missing = [name for name in names if name not in table]
-    if missing:
-        raise measure.MeasureError(f"{path}: no column {', '.join(missing)}")
-    if table["rms"].size != 1:
-        raise measure.MeasureError(f"{path}: {table['rms'].size} rows, the deck writes one")
-    row = {name: float(table[name][0]) for name in names}
+    row = _one_row(path, ("tail", "clock", "rms", "output_rms"))
     if row["rms"] <= 0:
         raise measure.MeasureError(f"{path}: noise of {row['rms']} V rms")
     return {"comparator_rms_v": row["rms"], "kind": NOISE_KIND,

@@ -386,6 +386,15 @@ def test_noise_bias_column_missing(tmp_path):
         blocks.noise_bias(path)
 
 
+def test_noise_two_rows(tmp_path):
+    lines = (CASES / "noise_run.txt").read_text().splitlines()
+    path = tmp_path / "two_rows.txt"
+    path.write_text("\n".join(lines + lines[-1:]) + "\n")
+    bias = blocks.noise_bias(CASES / "noise_bias_run.txt")
+    with pytest.raises(MeasureError, match="2 rows, the deck writes one"):
+        blocks.noise_estimate(bias, path)
+
+
 def test_noise_integration_out_of_range(tmp_path):
     path = copy_with(tmp_path, "noise_bias_run.txt", "7.6884E-10", "9.6884E-09")
     with pytest.raises(MeasureError, match="integration time"):
