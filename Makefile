@@ -8,15 +8,29 @@ CONFIG  := signoff/siachargeshare.toml
 COSIM   := build/cosim/sar_cosim.so
 RTL     := rtl/sar_cosim.v rtl/sar_control.sv rtl/clock_gate.sv
 
-.PHONY: all build layout tables test signoff sim cm-recovery overrange array-carry cosim-smoke clean
+.PHONY: all setup build layout tables test signoff sim cm-recovery overrange array-carry cosim-smoke clean
 
 all: build
+
+# ------------------------------------------------------------------------------
+# Python packages
+# ------------------------------------------------------------------------------
+
+# pinned in requirements.txt, installed once for each change of that file
+SETUP := build/setup.stamp
+
+setup: $(SETUP)
+
+$(SETUP): requirements.txt
+	mkdir -p build
+	$(PYTHON) -m pip install -q --no-cache-dir --disable-pip-version-check -r requirements.txt
+	touch $@
 
 # ------------------------------------------------------------------------------
 # Build
 # ------------------------------------------------------------------------------
 
-build: $(COSIM) layout
+build: $(SETUP) $(COSIM) layout
 
 # vlnggen exits 0 when it fails, so the library is removed first and
 # looked for afterwards. The netlists list d_cosim's outputs in the order
@@ -41,7 +55,7 @@ PEX := build/pex/cdac.spice
 
 layout: $(GDS) $(PEX)
 
-$(GDS): layout/cdac.py
+$(GDS): layout/cdac.py $(SETUP)
 	$(PYTHON) layout/cdac.py --output $@
 
 # Magic's netlist holds one device a finger; the signed-off one merges them
@@ -60,11 +74,30 @@ tables:
 # Tests and sign-off
 # ------------------------------------------------------------------------------
 
-test:
+test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
+# Every configuration, side by side, each into its own log. The drawn array's
+# checks hold one job. The converter takes one job more than the machine has
+# cores, nine at most, because signoff shares its jobs equally among its three
+# planted faults and the model fault runs three mismatch samples.
+CONFIGS    := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CORES      := $(shell nproc)
+JOBS       := $(shell n=$(CORES); echo $$(( n < 8 ? n + 1 : 9 )))
+
 signoff: build
-	$(SIGNOFF) run $(CONFIG)
+	@echo "sign-off on $(CORES) cores: converter -j $(JOBS), other configurations -j 1"
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	    jobs=1; [ "$$config" = "$(CONFIG)" ] && jobs=$(JOBS); \
+	    $(SIGNOFF) run -j $$jobs $$config > build/signoff-$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do \
+	    echo "== signoff run $$config"; cat build/signoff-$$(basename $$config .toml).log; \
+	done; \
+	exit $$status
 
 # one bench at one corner while working: make sim BENCH=dc8 CORNER=slow
 BENCH  ?= sine

@@ -2,9 +2,7 @@
 * fixture.spice     supplies, reference, clock and loads of the converter
 * ------------------------------------------------------------------------------
 
-* The deck sets fclk and drives inp, inn and en_s. Every deck holds its time
-* step to 0.2 ns, because with ngspice's own limit the sine, dc8 and wakeup
-* runs on the drawn array stopped at fast with timestep too small.
+* The deck sets fclk and drives inp, inn and en_s.
 
 .include $ROOT/cells/adc_core.spice
 .include $ROOT/cells/adc.spice

@@ -22,13 +22,23 @@ Rin   sinn inn 50
 * enable
 Ven   en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd} {toff} {vdd} {toff + 100p} 0)
 
-.tran 1n {tstop} 0 0.2n uic
+.tran 1n {tstop} uic
 
-* leakage over the last half of the power-down, peak reference current at entry
-.meas tran idd_avg     avg i(Vdd)   from={toff + 500n} to={tstop}
-.meas tran idd_ua      param='-idd_avg * 1e6'
-.meas tran iref_max    max i(Viref) from={toff - 5n} to={toff + 50n}
-.meas tran iref_min    min i(Viref) from={toff - 5n} to={toff + 50n}
+* leakage over the last half of the power-down
+.meas tran idd_avg      avg i(Vdd)   from={toff + 500n} to={tstop}
+.meas tran idd_ua       param='-idd_avg * 1e6'
+
+* reference pin at entry, and over the same window one frame earlier, in
+* the middle of a conversion that goes on
+.meas tran iref_max     max i(Viref) from={toff} to={toff + 50n}
+.meas tran iref_min     min i(Viref) from={toff} to={toff + 50n}
 .meas tran iref_peak_ua param='max(abs(iref_max), abs(iref_min)) * 1e6'
+.meas tran iref_charge  integ i(Viref) from={toff} to={toff + 50n}
+.meas tran iref_charge_pc param='iref_charge * 1e12'
+.meas tran fref_max     max i(Viref) from={toff - 12 * tclk} to={toff - 12 * tclk + 50n}
+.meas tran fref_min     min i(Viref) from={toff - 12 * tclk} to={toff - 12 * tclk + 50n}
+.meas tran iref_peak_frame_ua param='max(abs(fref_max), abs(fref_min)) * 1e6'
+.meas tran fref_charge  integ i(Viref) from={toff - 12 * tclk} to={toff - 12 * tclk + 50n}
+.meas tran iref_charge_frame_pc param='fref_charge * 1e12'
 
 .end

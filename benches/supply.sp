@@ -1,13 +1,14 @@
 supply -- analog supply current at 5 MS/s
 * ------------------------------------------------------------------------------
-* supply.sp     supply and reference current over four frames
+* supply.sp     supply and reference current over two frames
 * ------------------------------------------------------------------------------
 
 .param fclk   = 60e6
 .param tclk   = {1 / fclk}
 .param ten    = 20n
 .param tfirst = {7 * tclk}
-.param tstop  = {tfirst + 4 * 12 * tclk + 5n}
+.param nframe = 2
+.param tstop  = {tfirst + nframe * 12 * tclk + 5n}
 
 .include $ROOT/benches/fixture.spice
 
@@ -20,11 +21,11 @@ Rin   sinn inn 50
 * enable
 Ven   en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 
-.tran 1n {tstop} 0 0.2n uic
+.tran 1n {tstop} uic
 
-* averages over four whole frames from the first sampling instant
-.meas tran idd_avg   avg i(Vdd)   from={tfirst} to={tfirst + 4 * 12 * tclk}
-.meas tran iref_avg  avg i(Viref) from={tfirst} to={tfirst + 4 * 12 * tclk}
+* averages over whole frames from the first sampling instant
+.meas tran idd_avg   avg i(Vdd)   from={tfirst} to={tfirst + nframe * 12 * tclk}
+.meas tran iref_avg  avg i(Viref) from={tfirst} to={tfirst + nframe * 12 * tclk}
 .meas tran idd_ua    param='-idd_avg * 1e6'
 .meas tran iref_ua   param='iref_avg * 1e6'
 

@@ -629,3 +629,68 @@ run time. Fix: patience = 2 doubles every simulation's time-out (wakeup
 20 minutes, sine 50), and .ci/run gives the converter one job more than
 the machine's cores (nine at most), so that a machine with fewer cores
 does not slow every simulation by running nine jobs at once.
+
+34 Time step too small at fast
+==============================
+
+Entry 25 held every converter bench's step to 0.2 ns after fast runs on the
+drawn array stopped with "Timestep too small" and no node named. The stop
+was reproduced at commit 587d4de with ngspice's own 1 ns limit: dc8 at fast
+with 0.55 V common mode stops at 376.237 ns with a step of 1.25e-21 s,
+"cause unrecorded". That step is one eighth of ngspice's minimum step
+(1e-11 of the 1 ns limit), so Newton's iteration failed at every step size
+from the normal one down to the minimum. The same stop came at the same
+time with ``itl4=100``, with ``delmin=1e-15``, and with 10 % hysteresis on
+the logic's input bridge, so neither the iteration count, the minimum step
+nor the bridge's threshold is involved. At that instant the comparator was
+1 ns into a near-metastable decision of b8: son and sop 16 mV apart at
+0.75 V, xn and xp at 0.36 V (scratch runs of the saved deck).
+
+"Cause unrecorded" means that no node failed the convergence test and no
+device was named. In ngspice 45 the loader of the compiled (OSDI) device
+models, which carries every PSP transistor of the kit, counts a
+non-convergence whenever a device asks for voltage limiting, and names as
+the trouble device a pointer that its loop has already run past, which is
+empty. So a PSP transistor kept asking for limiting through every Newton
+iteration at that time point. Which transistor was not found. The stop
+depends on the exact path of the solution: ``method=gear``,
+``reltol=1e-4``, a 0.2 ns step, and the default truncation tolerance of
+the XSPICE devices in place of ``xtrtol=7`` each passed the same point.
+
+The benches were then run on the circuits of 8ebce79 with ngspice's own
+limit at every corner (scratch runs) and compared with the clean-clone
+run of that commit at 0.2 ns. None stopped.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 26 37 37
+
+   * - Bench
+     - 0.2 ns (clean-clone run)
+     - ngspice's own 1 ns limit
+   * - sine
+     - 54.30 / 55.53 / 56.31 dB; 55,821 points at typical, 56,497 at fast
+     - 54.305 / 55.996 / 56.311 dB; 36,842 / 36,859 / 37,278 points. One
+       code of 32 at typical is 188 against 187
+   * - dc8
+     - linearity 0.43 LSB at every corner, full scale -0.12 / -0.53 /
+       -1.74 %, mismatch samples 0.71, 0.43, 0.43 LSB, 0.71 LSB at fast
+       and 0.65 V
+     - the same to the printed digits, 9,935 to 10,091 points a run
+   * - wakeup
+     - 0 LSB at every corner, held error within 0.040 LSB, 91.9 ns from en
+       to the sampling instant at slow
+     - 0 LSB at every corner, 0.023 LSB at slow and 0.040 LSB at fast,
+       91.908 ns; 18,454 and 18,743 points at slow and fast
+   * - supply, typical
+     - 48.08 uA over four frames, 7,710 points
+     - 48.19 uA over two frames, 2,743 points
+   * - powerdown, fast
+     - 0.431 uA, entry peak 1120 uA
+     - 0.431 uA, 1120.8 uA, 4,567 points
+
+The sine's point count at typical is from a scratch rerun of the same deck
+at 0.2 ns, which gave 55.528 dB, the clean-clone run's figure. dc8,
+wakeup, supply and powerdown now run at ngspice's own limit. The sine
+keeps the 0.2 ns step, because one of its codes moved, and so do the
+cm_recovery and overrange decks, which were not compared.

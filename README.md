@@ -192,13 +192,16 @@ With the model's SNDR at typical, 54.01 dB for a -1 dBFS sine near Nyquist (agre
 
 ## 3 Build and sign-off
 
-The project needs the machine's `signoff` command, which is its sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make and a C++ compiler, and Python 3 with numpy, gdstk and pytest (matplotlib for the plots only). `.ci/run` installs the Debian and Python packages at the versions it names.
+The project needs the machine's `signoff` command, which is its sign-off: only a last line of `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in signoff/pending with its reason. It also needs ngspice 45 with d_cosim, Verilator, Icarus Verilog, Magic, netgen, KLayout, Yosys and OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, GNU make, a C++ compiler and Python 3. The Python packages are pinned in requirements.txt (numpy, gdstk and pytest), and matplotlib is needed for the plots only.
+
+Two commands set up and run everything on a fresh machine. Each installs the pinned Python packages first, once for each change of requirements.txt, and `.ci/run` calls the same two after installing the Debian packages at the versions it names.
 
 ```
-make build                                   # control logic, drawn cdac and its merged extraction
-signoff run signoff/siachargeshare.toml      # the converter, every bench at its corners
-signoff run signoff/cdac.toml                # the drawn array: DRC, LVS, extraction, array bench
+make test                                    # the tests (python3 -m pytest -q tests)
+make signoff                                 # build, then sign off every configuration side by side
 ```
+
+`make signoff` builds the control logic, the drawn cdac and its merged extraction (`make build`), then runs `signoff run` on signoff/siachargeshare.toml (the converter, every bench at its corners) and signoff/cdac.toml (the drawn array: DRC, LVS, extraction, array bench) side by side, each into build/signoff-NAME.log, and prints both logs. The converter takes one job more than the machine has cores, nine at most, and the drawn array one. It exits non-zero when either sign-off fails.
 
 One bench at one corner, while designing:
 
@@ -233,9 +236,7 @@ Four planted faults check that the sign-off catches a designer's slip, each a pa
 
 ## 4 Tests
 
-```
-make test                                    # python3 -m pytest -q tests
-```
+`make test` runs the tests.
 
 The tests hold the measurement code (code extraction, endpoint fit, FFT SNDR, switch gaps, trip points, the array thresholds, weights and carry DNL), the bench post-processing, the readers of the model's block runs and the model itself to known answers, and hold garbled or missing input to a clear error. The model's tests give the ideal transfer from ideal parameters, 0.26 LSB of mid-scale DNL from 1 mV of comparator offset, the DNL of a known weight error of bit 7 and of bit 0, a full scale that follows the precharge voltage, and the parameters of a known converter back from its own forced runs. The logic bench and the reset test run in the sign-off (bench logic).
 
