@@ -12,14 +12,18 @@ bootstrap -- device voltages, sampled error and supply current of the sampling s
 .param fclk   = 60e6
 .param tclk   = {1 / fclk}
 .param tframe = {12 * tclk}
-.param frames = 17
+.param frames = 7
 .param tstop  = {frames * tframe}
 
-* 15/32 of the sample rate (2.34 MHz) at full scale. The phase spreads the
-* 16 samples after the first frame over level and slope.
-.param fin    = {15 / 32 / tframe}
+* 9/20 of the sample rate (2.25 MHz) at full scale. Each frame moves the
+* input 18 degrees back against the last, with the sides swapped, so the
+* track falls of frames 1 to 6 meet one side of the pair at 95, 77, 59, 41,
+* 23 and 5 degrees and the other 180 degrees on. That covers both peaks,
+* with the input still rising into the high one, and the steepest slope.
+* Frame 0 starts from the operating point.
+.param fin    = {9 / 20 / tframe}
 .param amp    = 0.4
-.param phase  = {-3.25 / 32 * 360}
+.param phase  = {95 - 360 * fin * (tframe + 3 * tclk)}
 
 * ------------------------------------------------------------------------------
 * Supplies and reference

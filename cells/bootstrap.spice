@@ -48,9 +48,12 @@ XMo2n bgate   trackd2 vss    vss  sg13_lv_nmos w=0.5u  l=0.13u
 XMs   vin  gate vout vss  sg13_lv_nmos w=24u   l=0.13u ng=12
 
 * boost capacitor
-* 12 x 12 um, about 0.22 pF, so the gate sits 0.80 V (1.0 V input) to
-* 0.89 V (0.2 V input) above vin at slow
-XCb   top  bot  cap_cmim w=12u l=12u
+* 15 x 15 um, about 0.34 pF, so the gate sits 0.91 V (1.0 V input) to
+* 0.93 V (0.2 V input) above vin at slow and 1.07 to 1.10 V at ff, 1.32 V,
+* -20 C. Top carries the nwell of XMt. With a 12 um plate (1.00 V of boost
+* there) top stayed 0.2 V below vdd through track at a 0.15 V input, which
+* forward-biased XMt's source. It now stays within 0.07 V of vdd.
+XCb   top  bot  cap_cmim w=15u l=15u
 
 * ------------------------------------------------------------------------------
 * Hold: bot to vss, top to vdd, gate to vss
@@ -58,7 +61,7 @@ XCb   top  bot  cap_cmim w=12u l=12u
 
 * weak and long, so that bot falls no faster than XMt refills top; a fast
 * pull took top below vdd and forward-biased XMt's drain. The capacitor is
-* still recharged within about 10 ns of the 158 ns hold
+* still recharged within about 20 ns of the 158 ns hold at slow
 XMb   bot  bgate  vss  vss  sg13_lv_nmos w=0.3u  l=0.5u
 * the nwells of the top-side PMOS sit on top, the highest node in track
 XMt   top  gate   vdd  top  sg13_lv_pmos w=1u    l=0.13u

@@ -506,6 +506,23 @@ class SampledError:
     residual_v: float
 
 
+def samples(time, track, source, held, vdd, after, hold_delay):
+    """Source difference, its slope and the held P - N error at each falling edge of track.
+
+    Edges after the time after count, each with P - N read hold_delay later.
+    Returns the edges, inputs, slopes (V/s) and errors.
+    """
+    time = _finite_array(time, "time")
+    instants = crossings(time, _finite_array(track, "track"), vdd / 2, rising=False)
+    instants = instants[(instants > after) & (instants + hold_delay <= time[-1])]
+    source = _finite_array(source, "source")
+    inputs = np.interp(instants, time, source)
+    slopes = (np.interp(instants + 0.5e-9, time, source)
+              - np.interp(instants - 0.5e-9, time, source)) / 1e-9
+    errors = np.interp(instants + hold_delay, time, _finite_array(held, "held")) - inputs
+    return instants, inputs, slopes, errors
+
+
 def sampled_error(time, track, source, held, vdd, after, hold_delay, least=8):
     """Sampled P - N error against the source, and its fit over level and slope.
 
@@ -513,16 +530,10 @@ def sampled_error(time, track, source, held, vdd, after, hold_delay, least=8):
     with v and dv/dt the source difference at each falling edge of track
     after the time after, and P - N read hold_delay later.
     """
-    time = _finite_array(time, "time")
-    instants = crossings(time, _finite_array(track, "track"), vdd / 2, rising=False)
-    instants = instants[(instants > after) & (instants + hold_delay <= time[-1])]
+    instants, inputs, slopes, errors = samples(time, track, source, held, vdd, after,
+                                               hold_delay)
     if instants.size < least:
         raise MeasureError(f"{instants.size} complete samples, the fit needs {least}")
-    source = _finite_array(source, "source")
-    inputs = np.interp(instants, time, source)
-    slopes = (np.interp(instants + 0.5e-9, time, source)
-              - np.interp(instants - 0.5e-9, time, source)) / 1e-9
-    errors = np.interp(instants + hold_delay, time, _finite_array(held, "held")) - inputs
 
     # slopes in V/ns keep the columns of one size
     columns = np.column_stack([np.ones_like(inputs), inputs, inputs ** 3, slopes * 1e-9,

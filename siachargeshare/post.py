@@ -269,21 +269,17 @@ def bootstrap():
         print(f"{figure}: {device} at {instant * 1e9:.2f} ns")
         _print(figure, value)
 
-    # sampled P/N error against the source at each falling edge of track
-    sampled = measure.sampled_error(time, volts("track"), volts("sinp") - volts("sinn"),
-                                    volts("p") - volts("n"), vdd, frame, hold_delay)
-    for instant, value, slope, error in zip(sampled.instants, sampled.inputs, sampled.slopes,
-                                            sampled.errors):
+    # sampled P/N error against the source at each falling edge of track; the
+    # converter model fits its terms from a longer run of its own
+    instants, inputs, slopes, errors = measure.samples(
+        time, volts("track"), volts("sinp") - volts("sinn"), volts("p") - volts("n"), vdd,
+        frame, hold_delay)
+    if instants.size == 0:
+        raise measure.MeasureError("no complete sample after the first frame")
+    for instant, value, slope, error in zip(instants, inputs, slopes, errors):
         print(f"sample at {instant * 1e9:8.2f} ns: input {value:+.5f} V, "
               f"{slope * 1e-6:+7.3f} V/us, error {error * 1e3:+.4f} mV")
-    terms = sampled.terms
-    _print("sample_offset_mv", terms["offset_v"] * 1e3)
-    _print("sample_gain_error_pct", terms["gain"] * 100)
-    _print("sample_cubic_per_v2", terms["cubic_per_v2"])
-    _print("sample_delay_ps", terms["delay_s"] * 1e12)
-    _print("sample_delay_curvature_ps_per_v2", terms["delay_curvature_s_per_v2"] * 1e12)
-    _print("sample_fit_residual_uv", sampled.residual_v * 1e6)
-    _print("sample_error_max_mv", np.max(np.abs(sampled.errors)) * 1e3)
+    _print("sample_error_max_mv", np.max(np.abs(errors)) * 1e3)
 
 
 BENCHES = {"sine": sine, "dc8": dc8, "overrange": overrange, "wakeup": wakeup,

@@ -10,7 +10,7 @@ import pytest
 
 from siachargeshare.measure import (
     DATA_BITS, MeasureError, code_error_lsb, coherent_bin, endpoint_fit,
-    extract_codes, nonoverlap_ns, read_wrdata, sndr_db, worst_abs,
+    extract_codes, nonoverlap_ns, read_wrdata, sampled_error, samples, sndr_db, worst_abs,
 )
 
 CASES = pathlib.Path(__file__).with_name("cases")
@@ -312,3 +312,60 @@ def test_code_error():
     assert code_error_lsb(257, 255) == 2
     with pytest.raises(MeasureError, match="first is not finite"):
         code_error_lsb(np.nan, 255)
+
+
+# ------------------------------------------------------------------------------
+# Sampled error
+# ------------------------------------------------------------------------------
+
+def sampling_record(frames, amplitude=0.8, offset=0.0, delay=0.0):
+    """Track crosses vdd/2 at 49.875 ns in each 200 ns frame, and P - N holds from then on."""
+    time = np.arange(0, frames * 200e-9, 0.25e-9)
+    phase = time % 200e-9
+    track = np.where((phase >= 8e-9) & (phase < 50e-9), VDD, 0.0)
+    frequency = 15 / 32 / 200e-9
+
+    def source(at):
+        return amplitude * np.sin(2 * np.pi * frequency * at + 0.3)
+
+    def slope(at):
+        return amplitude * 2 * np.pi * frequency * np.cos(2 * np.pi * frequency * at + 0.3)
+
+    edge = time - phase + 49.875e-9
+    held = np.where(phase >= 50e-9, source(edge) + offset + delay * slope(edge), source(time))
+    return time, track, source(time), held
+
+
+def test_samples_known():
+    time, track, source, held = sampling_record(4, offset=1e-3, delay=-40e-12)
+    instants, inputs, slopes, errors = samples(time, track, source, held, VDD, 200e-9, 10e-9)
+    assert instants == pytest.approx([249.875e-9, 449.875e-9, 649.875e-9], abs=1e-12)
+    frequency = 15 / 32 / 200e-9
+    assert slopes == pytest.approx(0.8 * 2 * np.pi * frequency
+                                   * np.cos(2 * np.pi * frequency * instants + 0.3), rel=1e-3)
+    assert errors == pytest.approx(1e-3 - 40e-12 * slopes, abs=5e-6)
+    assert np.all(inputs == np.interp(instants, time, source))
+
+
+def test_samples_none_after():
+    time, track, source, held = sampling_record(2)
+    assert samples(time, track, source, held, VDD, 400e-9, 10e-9)[0].size == 0
+
+
+def test_sampled_error_too_few():
+    time, track, source, held = sampling_record(8)
+    with pytest.raises(MeasureError, match="7 complete samples, the fit needs 8"):
+        sampled_error(time, track, source, held, VDD, 200e-9, 10e-9)
+
+
+def test_sampled_error_without_spread():
+    time, track, source, held = sampling_record(12, amplitude=0.0)
+    with pytest.raises(MeasureError, match="do not spread"):
+        sampled_error(time, track, source, held, VDD, 200e-9, 10e-9)
+
+
+def test_samples_garbled():
+    time, track, source, held = sampling_record(3)
+    held[100] = np.nan
+    with pytest.raises(MeasureError, match="held"):
+        samples(time, track, source, held, VDD, 200e-9, 10e-9)

@@ -100,29 +100,40 @@ def run(capsys):
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_sampled_error_terms(bench_folder, capsys):
-    write(bench_folder, make_record(offset=1e-3, gain=0.002, cubic=-0.01, delay=30e-12,
-                                    curvature=-50e-12))
-    status, output, _ = run(capsys)
-    assert status == 0
-    found = figures(output)
-    assert found["sample_offset_mv"] == pytest.approx(1.0, abs=0.005)
-    assert found["sample_gain_error_pct"] == pytest.approx(0.2, abs=0.002)
-    assert found["sample_cubic_per_v2"] == pytest.approx(-0.01, abs=0.001)
-    assert found["sample_delay_ps"] == pytest.approx(30, abs=0.5)
-    assert found["sample_delay_curvature_ps_per_v2"] == pytest.approx(-50, abs=1)
-    assert found["sample_fit_residual_uv"] < 5
-    assert output.count("sample at") == FRAMES - 1
+def samples_printed(output):
+    """Input, slope (V/s) and error (V) of each printed sample."""
+    found = []
+    for line in output.splitlines():
+        if line.startswith("sample at"):
+            fields = line.replace(",", "").split()
+            found.append((float(fields[5]), float(fields[7]) * 1e6, float(fields[10]) * 1e-3))
+    return np.array(found)
 
 
-def test_sampled_error_signs(bench_folder, capsys):
-    write(bench_folder, make_record(offset=-2e-3, gain=-0.004, delay=-60e-12))
+@pytest.mark.parametrize("offset, gain, delay", [(1e-3, 0.002, 30e-12), (-2e-3, -0.004, -60e-12)])
+def test_sampled_errors(bench_folder, capsys, offset, gain, delay):
+    write(bench_folder, make_record(offset=offset, gain=gain, delay=delay))
     status, output, _ = run(capsys)
     assert status == 0
-    found = figures(output)
-    assert found["sample_offset_mv"] == pytest.approx(-2.0, abs=0.005)
-    assert found["sample_gain_error_pct"] == pytest.approx(-0.4, abs=0.002)
-    assert found["sample_delay_ps"] == pytest.approx(-60, abs=0.5)
+    printed = samples_printed(output)
+    assert len(printed) == FRAMES - 1
+    inputs, slopes, errors = printed.T
+    assert np.ptp(inputs) > 1.0 and np.ptp(slopes) > 10e6
+    expected = offset + gain * inputs + delay * slopes
+    assert errors == pytest.approx(expected, abs=2e-6)
+    assert figures(output)["sample_error_max_mv"] == pytest.approx(
+        np.max(np.abs(expected)) * 1e3, abs=2e-3)
+
+
+@pytest.mark.parametrize("offset", [1.5e-3, -1.5e-3])
+def test_largest_sampled_error_of_either_sign(bench_folder, capsys, offset):
+    write(bench_folder, make_record(offset=offset, delay=80e-12))
+    status, output, _ = run(capsys)
+    assert status == 0
+    errors = samples_printed(output)[:, 2]
+    worst = errors[np.argmax(np.abs(errors))]
+    assert np.sign(worst) == np.sign(offset) and abs(worst) > 2e-3
+    assert figures(output)["sample_error_max_mv"] == pytest.approx(abs(worst) * 1e3, abs=1e-3)
 
 
 @pytest.mark.parametrize("net, peak, figure, value, device", [
@@ -192,18 +203,11 @@ def test_node_missing_from_record(bench_folder, capsys):
     assert "v(xbsn.gctl)" in error
 
 
-def test_too_few_samples(bench_folder, capsys):
-    write(bench_folder, make_record(frames=8))
+def test_no_sample_after_the_first_frame(bench_folder, capsys):
+    write(bench_folder, make_record(frames=1))
     status, _, error = run(capsys)
     assert status == 1
-    assert "the fit needs 8" in error
-
-
-def test_input_without_spread(bench_folder, capsys):
-    write(bench_folder, make_record(amplitude=0.0))
-    status, _, error = run(capsys)
-    assert status == 1
-    assert "do not spread" in error
+    assert "no complete sample" in error
 
 
 def test_garbled_record(bench_folder, capsys):
