@@ -25,7 +25,7 @@ def _seed():
 
 
 def _describe(parameters, fit):
-    """The block parameters, as lines without an equals sign."""
+    """The block parameters, as lines without an equals sign, then the fit's figures."""
     first, last = parameters.offset
     print(f"comparator offset {first * 1e3:+.3f} mV at {parameters.offset_common_mode[0]:.3f} V, "
           f"{last * 1e3:+.3f} mV at {parameters.offset_common_mode[1]:.3f} V common mode")
@@ -33,13 +33,29 @@ def _describe(parameters, fit):
           "(estimate from .noise at the start of regeneration)")
     print(f"kT/C noise {model.ktc_noise_v(parameters) * 1e6:.1f} uV rms differential")
     switches = " ".join(f"{value * 1e15:.1f}" for value in reversed(fit["switch_capacitance_f"]))
-    print(f"switch capacitance of bits 7 to 0, fitted: {switches} fF a plate; attenuation "
-          f"within {fit['attenuation_residual'] * 1e6:.0f} ppm of the forced runs")
+    lowest = fit["fitted_lowest"]
+    print(f"switch capacitance of bits 7 to 0: {switches} fF a plate; bits 7 to {lowest} "
+          f"fitted, bits {lowest - 1} to 0 at bit {lowest}'s share a unit")
     print(f"precharge slope {parameters.precharge_slope * 1e3:+.3f} mV a volt of the joined node"
           + (f"; {', '.join(fit['mirrored'])} from the other polarity" if fit["mirrored"] else ""))
+
+    weights = np.array(fit["weight_lsb"])
+    residuals = np.array(fit["weight_residual_lsb"])
+    runs = np.array(fit["runs"])
     for bit in range(model.ARRAY_BITS - 1, -1, -1):
-        polp, poln = parameters.precharge[bit]
-        print(f"bit {bit}: effective precharge {polp:.5f} V (polp), {poln:.5f} V (poln)")
+        sides = []
+        for side, name in ((model.POLP, "polp"), (model.POLN, "poln")):
+            residual = "no run" if runs[bit, side] == 0 else \
+                f"residual {residuals[bit, side]:.4f} LSB over {runs[bit, side]} " \
+                f"run{'s' if runs[bit, side] > 1 else ''}"
+            sides.append(f"{name} {weights[bit, side]:.4f} LSB, precharge "
+                         f"{parameters.precharge[bit, side]:.5f} V, {residual}")
+        attenuation = fit["attenuation_residual"][bit]
+        fitted = "" if np.isnan(attenuation) else f"; attenuation within {attenuation * 1e6:.0f} ppm"
+        print(f"bit {bit}: {'; '.join(sides)}{fitted}")
+
+    _print("bit7_asymmetry_lsb", weights[7, model.POLP] - weights[7, model.POLN])
+    _print("weight_residual_max_lsb", float(np.nanmax(residuals)))
 
 
 def _parameters(folder):

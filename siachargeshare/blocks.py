@@ -16,12 +16,17 @@ from siachargeshare import measure
 
 DECKS        = pathlib.Path(__file__).resolve().parent.parent / "benches" / "model"
 TCLK         = 1 / 60e6
+DECISIONS    = 9
 PLATE_NETS   = ("p", "n", *(f"a{bit}" for bit in range(8)), *(f"b{bit}" for bit in range(8)))
 
-# code path and input in LSB of each weights run, one transient each: the
-# all-ones path near full scale and the path of code 257 at mid-scale, each
-# as a pair 2 LSB apart, so that bit 7 closes onto N at both ends
-WEIGHT_RUNS = ((511, 253.5), (511, 255.5), (257, 0.0), (257, 2.0))
+# code path, input in LSB and decisions reached of each weights run, one
+# transient each. At mid-scale, where the largest DNL falls, the path of
+# code 257 runs as a pair 2 LSB apart for the attenuation, and that of code
+# 254 once, so that every bit is shared onto P and onto N. Bit 7's charge
+# depends on the voltage it closes onto, so one run of each polarity near
+# full scale shares bit 7 alone and stops at the decision after it.
+WEIGHT_RUNS = ((257, 0.0, 9), (257, 2.0, 9), (254, -2.0, 9),
+               (511, 254.5, 2), (0, -254.5, 2))
 
 READ_BEFORE_EDGE = 100e-12     # before the strobe's crossing, 50 ps before its 100 ps edge
 HOLD_DELAY       = 0.5 * TCLK  # sampled value read at the first decision
@@ -368,11 +373,12 @@ def mim_values(printed, elements, instance="xdac"):
     return values
 
 
-def weights_run(path, vdd, strobes=9):
+def weights_run(path, vdd, strobes=DECISIONS):
     """Residue, common mode and decision before each strobe of one weights run.
 
     P - N and (P + N)/2 are read just before each rising strobe, the decision
-    just before each falling one, where the logic registers it.
+    just before each falling one, where the logic registers it. The run
+    stops once its last strobe has risen, so the last decision is not read.
     """
     record = measure.read_wrdata(path)
     for column in ("v(p)", "v(n)", "v(decision)", "v(cmp_clk)", "v(sinp)", "v(sinn)"):
@@ -381,11 +387,11 @@ def weights_run(path, vdd, strobes=9):
     time = record["time"]
     rises = measure.crossings(time, record["v(cmp_clk)"], vdd / 2, True)
     falls = measure.crossings(time, record["v(cmp_clk)"], vdd / 2, False)
-    if rises.size != strobes or falls.size != strobes:
+    if rises.size != strobes or falls.size != strobes - 1:
         raise measure.MeasureError(f"{path}: {rises.size} rising and {falls.size} falling strobe "
-                                   f"edges, the run makes {strobes}")
-    if np.any(falls <= rises):
-        raise measure.MeasureError(f"{path}: a strobe falls before it rises")
+                                   f"edges, the run makes {strobes} and {strobes - 1}")
+    if np.any(falls <= rises[:-1]) or np.any(falls >= rises[1:]):
+        raise measure.MeasureError(f"{path}: the strobe edges do not alternate")
 
     before = rises - READ_BEFORE_EDGE
     residue = np.interp(before, time, record["v(p)"] - record["v(n)"])
@@ -503,14 +509,16 @@ def simulate(folder=None):
 
     # weights
     weights = []
-    for number, (code, input_lsb) in enumerate(WEIGHT_RUNS):
+    for number, (code, input_lsb, strobes) in enumerate(WEIGHT_RUNS):
         name = f"weights_{number}"
         output = f"model_{name}.txt"
         printed[name] = _model_deck(setting, netlist, name, "weights.sp",
-                                 {"code": code, "input_lsb": input_lsb, "output": output}, runs)
-        weights.append({"path": code, **weights_run(folder / output, setting["vdd"])})
+                                 {"code": code, "input_lsb": input_lsb, "strobes": strobes,
+                                  "output": output}, runs)
+        weights.append({"path": code, **weights_run(folder / output, setting["vdd"], strobes)})
     first = float(np.mean([run["common_mode"][0] for run in weights]))
-    last = float(np.mean([run["common_mode"][-1] for run in weights]))
+    last = float(np.mean([run["common_mode"][-1] for run in weights
+                          if len(run["common_mode"]) == DECISIONS]))
 
     # offset
     printed["offset"] = _model_deck(setting, netlist, "offset", "offset.sp",

@@ -341,18 +341,48 @@ def path_polarities(path):
     return [POLN if (path >> (bit + 1)) & 1 else POLP for bit in range(ARRAY_BITS - 1, -1, -1)]
 
 
+def _forced_run(run):
+    """Path, P - N and common mode of one forced run, before each decision it reaches.
+
+    A run reaches the MSB decision and one more decision for each bit that
+    it shares, from bit 7 down.
+    """
+    if not isinstance(run, dict):
+        raise ModelError("a forced run must be a mapping")
+    try:
+        path = int(run["path"])
+    except (KeyError, TypeError, ValueError):
+        raise ModelError("a forced run needs its code path") from None
+    if not 0 <= path < 2 ** BITS:
+        raise ModelError(f"code path {path} is outside 0 to {2 ** BITS - 1}")
+    try:
+        length = len(run["residue"])
+    except (KeyError, TypeError):
+        raise ModelError(f"the forced run of path {path} has no residues") from None
+    if not 2 <= length <= BITS:
+        raise ModelError(f"the forced run of path {path} has {length} residues, "
+                         f"not 2 to {BITS}")
+    residue = _array(run["residue"], "weights residue", (length,))
+    common = _array(run.get("common_mode"), "weights common_mode", (length,))
+    return path, residue, common
+
+
+def _shared(residue):
+    """Bits 7 down that a run shares, with their step numbers."""
+    return list(enumerate(range(ARRAY_BITS - 1, ARRAY_BITS - len(residue), -1)))
+
+
 def _precharge_by_path(capacitance, vref, runs, slope):
-    """Each run's plate voltages of every bit it shares, at a given slope.
+    """Each path's plate voltages of every bit it shares, at a given slope.
 
     Starting from the measured first decision, bit k's two plate voltages
     are those with which the model reproduces the next measured P - N and
-    common mode.
+    common mode. Each comes with the change in P - N for a volt on plate a
+    and on plate b, and the runs of one path are averaged.
     """
     found = {}
     for run in runs:
-        residue = _array(run.get("residue"), "weights residue", (BITS,))
-        common = _array(run.get("common_mode"), "weights common_mode", (BITS,))
-        path = int(run.get("path"))
+        path, residue, common = _forced_run(run)
         polarities = path_polarities(path)
         start = Parameters(capacitance=capacitance,
                            precharge=np.full((ARRAY_BITS, 2), vref), precharge_slope=slope,
@@ -360,7 +390,7 @@ def _precharge_by_path(capacitance, vref, runs, slope):
                            offset_common_mode=(common[0], common[0]), offset=(0.0, 0.0))
         plate_a = np.full((ARRAY_BITS, 2), vref)
         plate_b = np.zeros((ARRAY_BITS, 2))
-        for step, bit in enumerate(range(ARRAY_BITS - 1, -1, -1)):
+        for step, bit in _shared(residue):
             # both figures after sharing are straight in the two plate voltages
             figures = []
             for guess_a, guess_b in ((0.0, 0.0), (vref, 0.0), (0.0, vref)):
@@ -386,7 +416,7 @@ def _precharge_by_path(capacitance, vref, runs, slope):
             else:
                 plate_a[bit], plate_b[bit] = np.linalg.solve(gains, target)
             found.setdefault((bit, polarities[step]), {}).setdefault(path, []).append(
-                (plate_a[bit][0], plate_b[bit][0]))
+                (plate_a[bit][0], plate_b[bit][0], *gains[0]))
     return {key: {path: np.mean(values, axis=0) for path, values in paths.items()}
             for key, paths in found.items()}
 
@@ -395,16 +425,23 @@ def fit_precharge(capacitance, vref, runs):
     """Each bit's effective precharge voltage for each polarity, and its slope.
 
     Where two paths share one bit with one polarity at different voltages
-    of P and N (bit 7 closing onto N at full scale and at mid-scale), the
-    slope is the one that gives both the same precharge voltage. The runs
-    of one polarity are then averaged. A polarity that no run carries is
-    given the other's voltage, since each unit cell is its own mirror
-    image with P and N exchanged.
+    of P and N (bit 7 closing onto N at full scale and at mid-scale, and
+    onto P at both), the slope is the one that brings the paths' steps in
+    P - N closest together. The runs of one polarity are then averaged. A
+    polarity that no run carries is given the other's voltage, since each
+    unit cell is its own mirror image with P and N exchanged.
     """
     def spreads(slope):
+        # plate b's spread counts at its share of the step in P - N, so that
+        # the slope joins the weights and leaves the small common-mode part
         found = _precharge_by_path(capacitance, vref, runs, slope)
-        return [values[max(values)][0] - values[min(values)][0]
-                for values in found.values() if len(values) > 1], found
+        gaps = []
+        for values in found.values():
+            if len(values) > 1:
+                high, low = values[max(values)], values[min(values)]
+                ratio = (high[3] + low[3]) / (high[2] + low[2])
+                gaps.append(high[0] - low[0] + ratio * (high[1] - low[1]))
+        return gaps, found
 
     at_zero, _ = spreads(0.0)
     if at_zero:
@@ -420,7 +457,7 @@ def fit_precharge(capacitance, vref, runs):
 
     plates = np.full((2, ARRAY_BITS, 2), np.nan)
     for (bit, polarity), values in found.items():
-        plates[:, bit, polarity] = np.mean(list(values.values()), axis=0)
+        plates[:, bit, polarity] = np.mean(list(values.values()), axis=0)[:2]
     mirrored = []
     for bit in range(ARRAY_BITS):
         for side in (POLP, POLN):
@@ -433,20 +470,29 @@ def fit_precharge(capacitance, vref, runs):
 
 
 def _pairs(runs):
-    """Runs of one path grouped, each group sorted by its sampled P - N."""
+    """Paths run twice, each pair sorted by its sampled P - N.
+
+    A path run once serves the precharge fit alone.
+    """
     groups = {}
     for run in runs:
-        residue = _array(run.get("residue"), "weights residue", (BITS,))
-        common = _array(run.get("common_mode"), "weights common_mode", (BITS,))
-        groups.setdefault(int(run.get("path")), []).append((residue, common))
+        path, residue, common = _forced_run(run)
+        groups.setdefault(path, []).append((residue, common))
     pairs = {}
     for path, members in groups.items():
-        if len(members) != 2:
-            raise ModelError(f"path {path} has {len(members)} forced runs, not a pair")
+        if len(members) > 2:
+            raise ModelError(f"path {path} has {len(members)} forced runs, not one or a pair")
+        if len(members) == 1:
+            continue
         low, high = sorted(members, key=lambda member: member[0][0])
+        if low[0].size != high[0].size:
+            raise ModelError(f"the two runs of path {path} reach {low[0].size} and "
+                             f"{high[0].size} decisions")
         if high[0][0] - low[0][0] <= 0:
             raise ModelError(f"the two runs of path {path} sample one P - N")
         pairs[path] = (low, high)
+    if not pairs:
+        raise ModelError("no path has a forced pair")
     return pairs
 
 
@@ -482,27 +528,32 @@ def fit_device_capacitance(capacitance, vref, runs, slope=0.0, iterations=50):
     junctions of a bit's closed switches add to its plates, and with them
     to P and N. Bit by bit, from bit 7 down, the amount is found at which
     the model's attenuation from the sampled P - N to the next decision
-    matches the pairs', taken over both paths. The residual is the largest
-    misfit over every step of both paths.
+    matches the pairs', taken over every pair that reaches that decision.
+    The residual of each bit is the largest misfit over those pairs.
     """
-    pairs = _pairs(runs)
     cases = []
-    for path, (low, high) in pairs.items():
+    for path, (low, high) in _pairs(runs).items():
         span = high[0][0] - low[0][0]
         cases.append((path, (low[1][0] + high[1][0]) / 2, (high[0][1:] - low[0][1:]) / span))
+
+    def reaching(step):
+        return [case for case in cases if case[2].size > step]
 
     devices = np.zeros(ARRAY_BITS)
     for step, bit in enumerate(range(ARRAY_BITS - 1, FITTED_LOWEST - 1, -1)):
         own = capacitance[_plate_a(bit), _plate_b(bit)]
         grounded = min(capacitance[_plate_a(bit), _plate_a(bit)],
                        capacitance[_plate_b(bit), _plate_b(bit)])
-        measured = np.mean([slopes[step] for _, _, slopes in cases])
+        found = reaching(step)
+        if not found:
+            raise ModelError(f"no forced pair reaches the decision after bit {bit}")
+        measured = np.mean([slopes[step] for _, _, slopes in found])
 
         def error(extra):
             devices[bit] = extra
             matrix = _with_devices(capacitance, devices)
             return np.mean([_attenuation(matrix, vref, path, common, step + 1, slope)
-                            for path, common, _ in cases]) - measured
+                            for path, common, _ in found]) - measured
 
         # more capacitance on the shared plates attenuates more
         low, high = -0.999 * grounded, 0.5 * own
@@ -525,9 +576,63 @@ def fit_device_capacitance(capacitance, vref, runs, slope=0.0, iterations=50):
         devices[bit] = devices[lowest] * 2.0 ** (bit - lowest)
 
     matrix = _with_devices(capacitance, devices)
-    residual = max(abs(_attenuation(matrix, vref, path, common, step + 1, slope) - slopes[step])
-                   for path, common, slopes in cases for step in range(ARRAY_BITS))
+    residual = np.full(ARRAY_BITS, np.nan)
+    for step, bit in enumerate(range(ARRAY_BITS - 1, -1, -1)):
+        misfits = [abs(_attenuation(matrix, vref, path, common, step + 1, slope) - slopes[step])
+                   for path, common, slopes in reaching(step)]
+        if misfits:
+            residual[bit] = max(misfits)
     return matrix, devices, residual
+
+
+# ------------------------------------------------------------------------------
+# Weights and residuals of the fitted model
+# ------------------------------------------------------------------------------
+
+def bit_weights(parameters):
+    """Weight of each bit in each polarity, in LSB at the sampled input.
+
+    Bit k is shared alone from balanced P and N, and its step in P - N is
+    referred to the sampled input through the attenuation that it leaves.
+    """
+    common = parameters.sampled_common_mode
+    held = np.array([-1e-3, 0.0, 1e-3])
+    weights = np.zeros((ARRAY_BITS, 2))
+    for bit in range(ARRAY_BITS):
+        for side in (POLP, POLN):
+            conversion = Conversion(parameters, common + held / 2, common - held / 2)
+            conversion.connect(bit, side)
+            low, middle, high = conversion.difference
+            gain = (high - low) / (held[2] - held[0])
+            weights[bit, side] = (1 if side == POLP else -1) * middle / gain / parameters.lsb_v
+    return weights
+
+
+def weight_residuals(parameters, runs):
+    """How far the fitted model misses each forced run, bit by bit, in LSB.
+
+    Each run is replayed from its sampled P - N along its path. Its misfit
+    before each decision is referred to the sampled input, and bit k's
+    residual is the change that sharing it makes. Returns the largest
+    residual of each bit and polarity (NaN where no run shares it) and the
+    number of runs behind each.
+    """
+    largest = np.full((ARRAY_BITS, 2), np.nan)
+    count = np.zeros((ARRAY_BITS, 2), dtype=int)
+    delta = 1e-3
+    for run in runs:
+        path, residue, common = _forced_run(run)
+        held = residue[0] + np.array([-delta, 0.0, delta])
+        differences, _ = forced(parameters, path, common[0] + held / 2, common[0] - held / 2)
+        gains = (differences[:, 2] - differences[:, 0]) / (2 * delta)
+        referred = (differences[:residue.size, 1] - residue) / gains[:residue.size]
+        polarities = path_polarities(path)
+        for step_number, bit in _shared(residue):
+            side = polarities[step_number]
+            change = abs(referred[step_number + 1] - referred[step_number]) / parameters.lsb_v
+            largest[bit, side] = np.fmax(largest[bit, side], change)
+            count[bit, side] += 1
+    return largest, count
 
 
 def parameters_from_blocks(blocks):
@@ -549,13 +654,12 @@ def parameters_from_blocks(blocks):
     if not isinstance(runs, list) or not runs:
         raise ModelError("weights holds no forced runs")
 
-    # The pairs give the attenuation at each path, and the slope then joins
-    # the paths. Bit 7's charge bends with the input, so the slope's own
-    # share of the attenuation (0.1 to 0.2 % at slow) is left unfitted.
+    # The mid-scale pairs give the attenuation, and the slope then joins the
+    # runs near full scale to them. Bit 7's charge bends with the input, so
+    # the slope's own share of the attenuation is left unfitted.
     matrix, devices, residual = fit_device_capacitance(matrix, vref, runs)
     precharge, precharge_b, slope, mirrored = fit_precharge(matrix, vref, runs)
-    sampled = np.mean([_array(run["common_mode"], "weights common_mode", (BITS,))[0]
-                       for run in runs])
+    sampled = np.mean([_forced_run(run)[2][0] for run in runs])
 
     offset = section("offset")
     try:
@@ -582,8 +686,14 @@ def parameters_from_blocks(blocks):
                             offset=offsets, comparator_noise_v=noise["comparator_rms_v"],
                             temperature_k=_number(section("temp_c"), "temp_c") + 273.15,
                             sampling=terms)
+    residuals, counts = weight_residuals(parameters, runs)
     fit = {"switch_capacitance_f": [float(value) for value in devices],
-           "attenuation_residual": float(residual), "mirrored": mirrored}
+           "fitted_lowest": FITTED_LOWEST,
+           "attenuation_residual": [float(value) for value in residual],
+           "mirrored": mirrored,
+           "weight_lsb": bit_weights(parameters).tolist(),
+           "weight_residual_lsb": residuals.tolist(),
+           "runs": counts.tolist()}
     return parameters, fit
 
 

@@ -256,7 +256,33 @@ def test_weights_known():
                                             0.0087, -0.0035, 0.0011], abs=1e-9)
     assert run["common_mode"] == pytest.approx([0.6004, 0.5987, 0.5979, 0.5975, 0.5972, 0.5969,
                                                 0.5967, 0.5966, 0.5965], abs=1e-9)
-    assert run["decision"] == [1, 0, 1, 0, 1, 0, 1, 0, 1]
+    assert run["decision"] == [1, 0, 1, 0, 1, 0, 1, 0]
+
+
+def test_weights_bit7_alone():
+    run = blocks.weights_run(CASES / "weights_short_run.txt", VDD, strobes=2)
+    assert run["residue"] == pytest.approx([0.7921, -0.3134], abs=1e-9)
+    assert run["common_mode"] == pytest.approx([0.6004, 0.5987], abs=1e-9)
+    assert run["decision"] == [1]
+
+
+@pytest.mark.parametrize("name, strobes", [("weights_run.txt", 2), ("weights_short_run.txt", 9),
+                                           ("weights_run.txt", 8)])
+def test_weights_wrong_length(name, strobes):
+    with pytest.raises(MeasureError, match="strobe"):
+        blocks.weights_run(CASES / name, VDD, strobes)
+
+
+def test_weights_strobe_inverted(tmp_path):
+    lines = (CASES / "weights_run.txt").read_text().splitlines()
+    for number, line in enumerate(lines[1:], 1):
+        fields = line.split()
+        fields[4] = f"{VDD - float(fields[4]):.10e}"
+        lines[number] = " ".join(fields)
+    path = tmp_path / "inverted.txt"
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="strobe"):
+        blocks.weights_run(path, VDD)
 
 
 def test_weights_missing(tmp_path):
@@ -279,17 +305,17 @@ def test_weights_strobe_missing(tmp_path):
 
 
 def test_weights_unresolved(tmp_path):
-    text = (CASES / "weights_run.txt").read_text()
-    lines = text.splitlines()
-    fields = lines[-3].split()
-    fields[3] = "5.4000000000e-01"
-    lines[-3] = " ".join(fields)
-    fields = lines[-4].split()
-    fields[3] = "5.4000000000e-01"
-    lines[-4] = " ".join(fields)
+    # the latch half way when the last strobe read falls, that of b1
+    lines = (CASES / "weights_run.txt").read_text().splitlines()
+    fall = 80e-9 + 7.5 / 60e6
+    for number, line in enumerate(lines[1:], 1):
+        fields = line.split()
+        if fall - 1.1e-9 < float(fields[0]) < fall:
+            fields[3] = "5.4000000000e-01"
+            lines[number] = " ".join(fields)
     path = tmp_path / "metastable.txt"
     path.write_text("\n".join(lines) + "\n")
-    with pytest.raises(MeasureError, match="b0 is unresolved"):
+    with pytest.raises(MeasureError, match="b1 is unresolved"):
         blocks.weights_run(path, VDD)
 
 

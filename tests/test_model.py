@@ -7,7 +7,8 @@ import copy
 import numpy as np
 import pytest
 
-from siachargeshare import measure, model
+from siachargeshare import bench, measure, model
+from siachargeshare.blocks import WEIGHT_RUNS
 
 LSB = 1.6 / 512
 
@@ -135,15 +136,15 @@ def test_sampling_error_terms():
 # Parameters from block simulations
 # ------------------------------------------------------------------------------
 
-def synthetic_blocks(truth, netlist_matrix, paths=((511, 254.5), (257, 1))):
+def synthetic_blocks(truth, netlist_matrix, plan=WEIGHT_RUNS):
     """Block results whose forced runs are made by the model from known parameters."""
     runs = []
-    for path, target in paths:
-        for side in (-1, 1):
-            held = (target + side) * LSB
-            residues, commons = model.forced(truth, path, 0.6 + held / 2, 0.6 - held / 2)
-            runs.append({"path": path, "vd": held, "residue": list(residues[:, 0]),
-                         "common_mode": list(commons[:, 0]), "decision": [0] * 9})
+    for path, target, decisions in plan:
+        held = target * LSB
+        residues, commons = model.forced(truth, path, 0.6 + held / 2, 0.6 - held / 2)
+        runs.append({"path": path, "vd": held, "residue": list(residues[:decisions, 0]),
+                     "common_mode": list(commons[:decisions, 0]),
+                     "decision": [0] * (decisions - 1)})
     return {
         "corner": "slow", "seed": 1, "vdd": 1.08, "vref": 1.0, "vcm": 0.6, "temp_c": -20,
         "capacitance": {"nets": list(model.NETS), "matrix": netlist_matrix.tolist()},
@@ -156,9 +157,8 @@ def synthetic_blocks(truth, netlist_matrix, paths=((511, 254.5), (257, 1))):
     }
 
 
-@pytest.fixture(name="case")
-def fixture_case():
-    generator = np.random.default_rng(7)
+def drawn_array(generator):
+    """A netlist with wires and plate parasitics, and the switches that it lacks."""
     unit = 6.3e-15
     netlist = model.ideal_parameters().capacitance.copy()
     size = len(model.NETS)
@@ -169,11 +169,16 @@ def fixture_case():
         netlist[net, net] += generator.uniform(0.1e-15, 1e-15)
     switches = 0.02 * unit * 2.0 ** np.arange(8) * generator.uniform(0.5, 1.5, 8)
     switches[:4] = switches[4] * 2.0 ** (np.arange(4) - 4)
+    return netlist, switches
+
+
+@pytest.fixture(name="case")
+def fixture_case():
+    generator = np.random.default_rng(7)
+    netlist, switches = drawn_array(generator)
     true_matrix = model._with_devices(netlist, switches)
     precharge = 1.0 + generator.uniform(-0.003, 0.003, (8, 2))
-    precharge[7, model.POLP] = precharge[7, model.POLN]
     plate_b = generator.uniform(-0.003, 0.003, (8, 2))
-    plate_b[7, model.POLP] = plate_b[7, model.POLN]
     truth = converter(capacitance=true_matrix, precharge=precharge, precharge_b=plate_b)
     return truth, switches, synthetic_blocks(truth, netlist)
 
@@ -181,16 +186,19 @@ def fixture_case():
 def test_fit_recovers_devices_and_precharge(case):
     truth, switches, blocks = case
     parameters, fit = model.parameters_from_blocks(blocks)
-    assert fit["attenuation_residual"] < 1e-5
+    assert np.nanmax(fit["attenuation_residual"]) < 1e-5
     assert parameters.precharge_slope == pytest.approx(0.0, abs=1e-6)
     assert np.abs(parameters.precharge - truth.precharge).max() < 1e-6
     assert np.abs(parameters.precharge_b - truth.precharge_b).max() < 1e-6
-    assert fit["mirrored"] == ["bit 7 polp"]
+    assert fit["mirrored"] == []
+    assert fit["runs"][7] == [2, 3]
+    assert fit["runs"][0] == [2, 1]
+    assert np.max(fit["weight_residual_lsb"]) < 1e-4
     assert parameters.offset == (0.4e-3, 0.6e-3)
     for run in blocks["weights"]:
         held = run["residue"][0]
         residues, _ = model.forced(parameters, run["path"], 0.6 + held / 2, 0.6 - held / 2)
-        assert residues[:, 0] == pytest.approx(run["residue"], abs=1e-6)
+        assert residues[:len(run["residue"]), 0] == pytest.approx(run["residue"], abs=1e-6)
     expected = model.transfer(converter(capacitance=truth.capacitance, precharge=truth.precharge,
                                         precharge_b=truth.precharge_b, offset=(0.4e-3, 0.6e-3),
                                         offset_common_mode=(0.60, 0.59)))
@@ -205,29 +213,88 @@ def test_fit_recovers_switch_capacitance(case):
     assert fit["switch_capacitance_f"] == pytest.approx(switches, rel=1e-4, abs=1e-19)
 
 
+@pytest.mark.parametrize("heavier", [model.POLP, model.POLN])
+def test_fit_recovers_bit7_asymmetry(heavier):
+    # bit 7 a third of an LSB heavier in one polarity, from its plate a
+    generator = np.random.default_rng(11)
+    netlist, switches = drawn_array(generator)
+    precharge = np.full((8, 2), 0.995)
+    precharge[7, heavier] += 1 / 3 / 128
+    plate_b = np.full((8, 2), 0.002)
+    truth = converter(capacitance=model._with_devices(netlist, switches), precharge=precharge,
+                      precharge_b=plate_b)
+    expected = model.bit_weights(truth)[7]
+    assert (expected[heavier] - expected[1 - heavier]) == pytest.approx(1 / 3, abs=0.02)
+
+    parameters, fit = model.parameters_from_blocks(synthetic_blocks(truth, netlist))
+    assert fit["mirrored"] == []
+    assert parameters.precharge[7] == pytest.approx(precharge[7], abs=1e-6)
+    assert fit["weight_lsb"][7] == pytest.approx(expected, abs=1e-4)
+    found = model.transfer(parameters).dnl_lsb[254]
+    assert found == pytest.approx(model.transfer(truth).dnl_lsb[254], abs=0.02)
+
+
+def test_bit_weights_of_an_ideal_array():
+    precharge = np.full((8, 2), 1.0)
+    precharge[7, model.POLP] = 1.01
+    weights = model.bit_weights(converter(precharge=precharge))
+    assert weights[:, model.POLN] == pytest.approx(2.0 ** np.arange(8), rel=1e-9)
+    assert weights[:7, model.POLP] == pytest.approx(2.0 ** np.arange(7), rel=1e-9)
+    assert weights[7, model.POLP] == pytest.approx(128 * 1.01, rel=1e-9)
+
+
+def test_weight_residual_of_a_disturbed_run(case):
+    # 0.1 LSB at the sampled input added before the decision after bit 5
+    truth, _, _ = case
+    plan = ((257, 0.0, 9), (257, 2.0, 9))
+    runs = synthetic_blocks(truth, truth.capacitance, plan)["weights"]
+    residuals, count = model.weight_residuals(truth, runs)
+    assert np.nanmax(residuals) < 1e-6
+    assert count[7].tolist() == [0, 2] and count[5].tolist() == [2, 0]
+    gain = model._attenuation(truth.capacitance, truth.vref, 257, 0.6, 3)
+    runs[1]["residue"][3] += 0.1 * truth.lsb_v * gain
+    residuals, _ = model.weight_residuals(truth, runs)
+    assert residuals[5, model.POLP] == pytest.approx(0.1, rel=0.01)
+    assert residuals[4, model.POLP] == pytest.approx(0.1, rel=0.01)
+    others = np.delete(residuals[:, model.POLP], [4, 5])
+    assert np.nanmax(others) < 1e-6
+
+
 def test_fit_finds_the_slope_that_joins_two_paths(case):
-    # bit 7 made 0.5 % lighter at mid-scale than the straight model gives
+    # bit 7 made 0.5 % lighter at mid-scale than near full scale, both ways
     truth, switches, blocks = case
+    lighter = 0.005 * 2 * 128 * 6.3e-15 / (640 * 6.3e-15 + 2 * 128 * 6.3e-15)
     for run in blocks["weights"]:
-        if run["path"] == 257:
-            run["residue"] = [run["residue"][0]] + \
-                [value + 0.005 * 2 * 128 * 6.3e-15 / (640 * 6.3e-15 + 2 * 128 * 6.3e-15)
-                 for value in run["residue"][1:2]] + run["residue"][2:]
-    parameters, _ = model.parameters_from_blocks(blocks)
-    assert parameters.precharge_slope != pytest.approx(0.0, abs=1e-4)
+        if run["path"] in (257, 254):
+            run["residue"][1] += lighter if run["path"] == 257 else -lighter
+    parameters, fit = model.parameters_from_blocks(blocks)
+    # 5 mV less on plate a at mid-scale than with bit 7 closing 0.3975 V
+    # below the common mode
+    assert parameters.precharge_slope == pytest.approx(-0.005 / 0.3975, rel=0.02)
+    assert np.nanmax(fit["weight_residual_lsb"]) < 0.01
 
 
 def test_fit_without_shared_polarity_has_no_slope(case):
     truth, _, _ = case
     netlist = model.ideal_parameters().capacitance
     flat = converter(precharge=truth.precharge, precharge_b=truth.precharge_b)
-    blocks = synthetic_blocks(flat, netlist, paths=((511, 254.5), (0, -254.5)))
+    plan = ((511, 253.5, 9), (511, 255.5, 9), (0, -253.5, 9), (0, -255.5, 9))
+    blocks = synthetic_blocks(flat, netlist, plan)
     parameters, fit = model.parameters_from_blocks(blocks)
     assert parameters.precharge_slope == 0
     assert fit["mirrored"] == []
     # with nothing to ground the plates carry only their difference
     assert np.abs(parameters.precharge - parameters.precharge_b
                   - truth.precharge + truth.precharge_b).max() < 1e-6
+
+
+def test_fit_with_one_polarity_mirrors_the_other(case):
+    truth, _, _ = case
+    plan = ((511, 253.5, 9), (511, 255.5, 9), (257, 0.0, 9), (257, 2.0, 9))
+    _, fit = model.parameters_from_blocks(synthetic_blocks(truth, truth.capacitance, plan))
+    assert fit["mirrored"] == ["bit 7 polp"]
+    assert fit["runs"][7] == [0, 4]
+    assert np.isnan(fit["weight_residual_lsb"][7][model.POLP])
 
 
 def test_precharge_slope_moves_bit7_with_input():
@@ -264,7 +331,14 @@ def test_missing_section_fails(case, section):
     lambda blocks: blocks["capacitance"]["matrix"][0].__setitem__(3, 1e-12),
     lambda blocks: blocks["capacitance"]["matrix"].pop(),
     lambda blocks: blocks["capacitance"]["nets"].reverse(),
-    lambda blocks: blocks["weights"].pop(),
+    lambda blocks: blocks["weights"].append(blocks["weights"][0]),
+    lambda blocks: blocks.__setitem__("weights", blocks["weights"][4:]),
+    lambda blocks: blocks["weights"][4].__setitem__("path", 512),
+    lambda blocks: blocks["weights"][4].pop("path"),
+    lambda blocks: blocks["weights"][4]["residue"].pop(),
+    lambda blocks: blocks["weights"][0]["residue"].extend([0.0]),
+    lambda blocks: [blocks["weights"][1][name].pop() for name in ("residue", "common_mode")],
+    lambda blocks: blocks["weights"][3].__setitem__("residue", [0.1]),
     lambda blocks: blocks["weights"][0]["residue"].pop(),
     lambda blocks: blocks["weights"][1].__setitem__("residue", blocks["weights"][0]["residue"]),
     lambda blocks: blocks["offset"]["first"].pop("offset_v"),
@@ -292,3 +366,22 @@ def test_bit_without_capacitance_fails():
 def test_nonfinite_input_fails():
     with pytest.raises(model.ModelError):
         model.convert(model.ideal_parameters(), [0.1, float("nan")])
+
+
+# ------------------------------------------------------------------------------
+# Log of the fit
+# ------------------------------------------------------------------------------
+
+def test_describe_prints_both_polarities(case, capsys):
+    _, _, blocks = case
+    parameters, fit = model.parameters_from_blocks(blocks)
+    bench._describe(parameters, fit)
+    lines = capsys.readouterr().out.splitlines()
+    figures = dict(line.split(" = ") for line in lines if " = " in line)
+    weights = np.array(fit["weight_lsb"])
+    assert float(figures["bit7_asymmetry_lsb"]) == pytest.approx(
+        weights[7, model.POLP] - weights[7, model.POLN], abs=1e-5)
+    assert float(figures["weight_residual_max_lsb"]) < 1e-4
+    bit7 = next(line for line in lines if line.startswith("bit 7:"))
+    assert "polp" in bit7 and "poln" in bit7 and "over 2 runs" in bit7 and "over 3 runs" in bit7
+    assert not any("other polarity" in line for line in lines)

@@ -129,11 +129,11 @@ Vcmp  cmp_clk 0 pulse(0 {vdd} {tsample + 0.5 * tclk} 100p 100p {0.5 * tclk - 100
 .ic v(vref_pin)={vref} v(vref_c)={vref} v(vref)={vref} v(decision)=0 v(decision_b)={vdd}
 
 * P, N, the decision and the strobe are written at every time point. The
-* run stops just after the falling edge of the ninth strobe, where the logic
-* registers the last decision.
+* run stops just after its last strobe rises, once P and N have been read
+* for the last decision that the model fits.
 .control
 save v(p) v(n) v(decision) v(cmp_clk) v(sinp) v(sinn)
-let tstop = 30e-9 + 11.5 / 60e6 + 0.2e-9
+let tstop = 30e-9 + (2 + {{strobes}}) / 60e6 + 0.3e-9
 tran 0.5n $&tstop uic
 set wr_singlescale
 set wr_vecnames

@@ -27,7 +27,10 @@ INPUT        = (0.99609375, 0.20390625)
 
 
 def weights_rows(strobes=9):
-    """P and N step after each falling strobe, the decision 1 ns after each rise."""
+    """P and N step after each falling strobe, the decision 1 ns after each rise.
+
+    The record ends just after the last strobe rises, as the deck's does.
+    """
     rows = []
 
     def state(time):
@@ -44,7 +47,8 @@ def weights_rows(strobes=9):
         fall = rise + CLOCK / 2
         times += [rise - 1e-9, rise - EDGE, rise + EDGE, rise + 1e-9, rise + 1.1e-9,
                   fall - 1e-9, fall - EDGE, fall + EDGE, fall + 2e-9, fall + 2.1e-9]
-    for time in times:
+    end = FIRST_STROBE + (strobes - 1) * CLOCK + 0.3e-9
+    for time in [time for time in times if time <= end]:
         clock = 0.0
         for number in range(strobes):
             rise = FIRST_STROBE + number * CLOCK
@@ -106,7 +110,8 @@ def write(name, columns, rows):
 
 
 if __name__ == "__main__":
-    write("weights_run.txt", ("time", "v(p)", "v(n)", "v(decision)", "v(cmp_clk)", "v(sinp)",
-                              "v(sinn)"), weights_rows())
+    columns = ("time", "v(p)", "v(n)", "v(decision)", "v(cmp_clk)", "v(sinp)", "v(sinn)")
+    write("weights_run.txt", columns, weights_rows())
+    write("weights_short_run.txt", columns, weights_rows(strobes=2))
     write("sampling_run.txt", ("time", "v(track)", "v(sinp)", "v(sinn)", "v(p)", "v(n)"),
           sampling_rows())
