@@ -694,3 +694,88 @@ at 0.2 ns, which gave 55.528 dB, the clean-clone run's figure. dc8,
 wakeup, supply and powerdown now run at ngspice's own limit. The sine
 keeps the 0.2 ns step, because one of its codes moved, and so do the
 cm_recovery and overrange decks, which were not compared.
+
+35 Sampling switch junction at fast and cold
+============================================
+
+At ff, 1.32 V, -20 C with the input common mode at 0.55 V, the bootstrap
+bench read a junction of -0.204 V against the project's -0.2 V, on XMt of
+the N switch at a 0.15 V input, and -0.188 V at fast (85 C). XMt's nwell
+sits on top, and with a boost of about 1.0 V top stayed up to 0.2 V below
+vdd through the track window for inputs under about 0.3 V, so XMt's source
+junction to its own well conducted. The attempts (scratch runs, 17-frame
+bench, schematic switch on the extracted cdac) are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 30 24
+
+   * - Switch
+     - Junction, worst
+     - Kept
+   * - well of XMt and XMp on a cross-coupled pair that picks the higher of
+       vdd and top (XMw2 2 um)
+     - -0.103 V at ff -20 C, but -0.176 V at slow 0.55 V
+     - no, the well floated 64 mV below vdd in hold and lagged top at the
+       start of track
+   * - the same well on XMt alone
+     - -0.205 V at slow 0.55 V
+     - no
+   * - boost capacitor 16 x 16 um
+     - -0.105 V at ff -20 C
+     - no, 5 to 6 % more current, XMg1 drain-source 1.62 V at slow
+   * - boost capacitor 15 x 15 um
+     - -0.143 V (XMi2p at slow 0.55 V), -0.121 V at ff -20 C
+     - yes
+
+The 15 um capacitor raises the boost to 0.91 to 0.93 V at slow and 1.07 to
+1.10 V at ff, 1.32 V, -20 C, so top stays within 0.07 V of vdd at a 0.15 V
+input. The pair draws 4 to 5 % more (1.297 against 1.241 uA at typical),
+and the largest drain-source voltage rose from 1.51 V to 1.61 V (XMg1 at
+slow, 0.65 V), 40 mV inside the 1.65 V rating. A wider XMg1 (8 um) cut that
+peak to 1.55 V for 5.5 % more current, and a 2 um XMg2 took gate-source to
+1.654 V; neither was kept. The worst junction is now XMi2p's drain
+(tracka), kicked above vdd at the fall of track, which the capacitor does
+not touch.
+
+36 Bit 7's precharge slope joined on plate a alone
+==================================================
+
+With a forced run on the path of code 254 (b8 = 0), bit 7 is shared in
+both polarities, and the fitted model was replayed along each forced run
+from its sampled P - N. At slow it missed bit 7 by 0.13 to 0.15 LSB on
+every run, one way on the all-ones path and the other way on the path of
+code 257 (block runs of 8ebce79, refitted outside the bench). The
+precharge slope had given plate a one voltage on both paths, which left
+plate b 2.0 mV apart (0.129 V near full scale against 0.131 V at
+mid-scale, slow, sample 1), and plate b carries nearly as much of the step
+in P - N as plate a. The slope now brings the two paths' steps in P - N
+together, with plate b counted at its share. On the same runs bit 7's
+residual fell to 0.002 LSB, the slope went from -1.2, -2.9 and -3.3 to
+-6.3, -8.0 and -7.8 mV/V, and the largest DNL from 0.17, 0.53 and 0.66 LSB
+to 0.19 (code 128), 0.39 and 0.52 LSB (code 255). The 1.1 to 2.8 mV
+between the two polarities of bits 6 to 0 came from reading them on two
+paths (polp at mid-scale, poln near full scale). Read both ways at
+mid-scale, the weights of every bit differ between polarities by at most
+0.025 LSB.
+
+37 Cheaper forced runs
+======================
+
+A second run on the path of code 254, as a pair, took the forced runs to
+4,964 time points against 4,380 (slow, three samples, scratch runs). With
+either run of that pair left out of the fit, no threshold moved by more
+than 0.047 LSB and the largest DNL by at most 0.015 LSB, so the path runs
+once. The runs on the full-scale paths (codes 511 and 0) stop after the
+decision that follows bit 7, which is all that the slope needs, and every
+run stops just after its last strobe. The forced runs now take about 3,925
+points. Cutting the 30 ns of idle before track to 10 ns saved 4 % of a run
+but moved the common mode at every decision by 85 uV, and was not kept.
+
+38 Switch capacitance of bits 3 to 0
+====================================
+
+Fitted down to bit 0 from the pair on the path of code 257 (slow), bit 2
+came out at 6.91, 3.43 and 6.01 fF in the three samples, and bit 0 at 0.76
+and 3.05 fF with no value at all in sample 1. No threshold moved by more
+than 1/64 LSB either way. Bits 3 to 0 still take bit 4's share a unit.
