@@ -112,7 +112,8 @@ XNck1 cmp_clk_b cmp_clk   vss vss  sg13_lv_nmos w=0.5u l=0.13u
 XPck1 cmp_clk_b cmp_clk   vdd vdd  sg13_lv_pmos w=1u   l=0.13u
 XNck2 clk_c     cmp_clk_b vss vss  sg13_lv_nmos w=2u   l=0.13u ng=2
 XPck2 clk_c     cmp_clk_b vdd vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
-Xcmp  p n clk_c decision decision_b vdd vss  comparator
+Xcmp  p n clk_c decision decision_b ready vss vss vss vss vss vss vss vdd vss
++     comparator
 XNld  load decision vss vss  sg13_lv_nmos w=0.74u l=0.13u
 XPld  load decision vdd vdd  sg13_lv_pmos w=1.12u l=0.13u
 

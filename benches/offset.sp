@@ -31,14 +31,17 @@ XPck2 clk_c     cmp_clk_b vbuf vbuf  sg13_lv_pmos w=4u   l=0.13u ng=2
 Xw1   clk_c vss cparasitic c=5f
 
 * device under test
-Xcmp  p n clk_c outp outn vcmp vss comparator
+Xcmp  p n clk_c outp outn ready vss vss vss vss vss vss vss vcmp vss comparator
 
 * logic input on each output
 XL1n  l1 outp vss vss  sg13_lv_nmos w=0.74u l=0.13u
 XL1p  l1 outp vdd vdd  sg13_lv_pmos w=1.12u l=0.13u
 XL2n  l2 outn vss vss  sg13_lv_nmos w=0.74u l=0.13u
 XL2p  l2 outn vdd vdd  sg13_lv_pmos w=1.12u l=0.13u
-Xw2   outp vss cparasitic c=3f
+XL3n  l3 ready vss vss  sg13_lv_nmos w=0.74u l=0.13u
+XL3p  l3 ready vdd vdd  sg13_lv_pmos w=1.12u l=0.13u
+Xw2   outp  vss cparasitic c=3f
+Xw3   ready vss cparasitic c=3f
 
 .ic v(outp)=0 v(outn)={vdd}
 

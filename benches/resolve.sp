@@ -33,8 +33,8 @@ XMck2n clk ck2 vss vss sg13_lv_nmos w=2u    l=0.13u ng=2
 XMck2p clk ck2 vdd vdd sg13_lv_pmos w=3u    l=0.13u ng=2
 
 * devices under test: a sets outp from low, b sets outn from low
-Xa  pa na clk outpa outna vdd vss comparator
-Xb  pb nb clk outpb outnb vdd vss comparator
+Xa  pa na clk outpa outna readya vss vss vss vss vss vss vss vdd vss comparator
+Xb  pb nb clk outpb outnb readyb vss vss vss vss vss vss vss vdd vss comparator
 
 * logic input load on each decision output
 XLa1n la1 outpa vss vss sg13_lv_nmos w=0.74u l=0.13u
@@ -45,6 +45,14 @@ XLb1n lb1 outpb vss vss sg13_lv_nmos w=0.74u l=0.13u
 XLb1p lb1 outpb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
 XLb2n lb2 outnb vss vss sg13_lv_nmos w=0.74u l=0.13u
 XLb2p lb2 outnb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+
+* logic input and wire load on each ready
+XLa3n la3 readya vss vss sg13_lv_nmos w=0.74u l=0.13u
+XLa3p la3 readya vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+XLb3n lb3 readyb vss vss sg13_lv_nmos w=0.74u l=0.13u
+XLb3p lb3 readyb vdd vdd sg13_lv_pmos w=1.12u l=0.13u
+Xwa   readya vss cparasitic c=3f
+Xwb   readyb vss cparasitic c=3f
 
 * latch states before the first evaluation
 .ic v(outpa)=0 v(outna)={vdd} v(outpb)={vdd} v(outnb)=0
@@ -100,11 +108,36 @@ alter vpa = common + (low_a + high_a) / 4 + overdrive / 2
 alter vna = common - (low_a + high_a) / 4 - overdrive / 2
 alter vpb = common + (low_b + high_b) / 4 - overdrive / 2
 alter vnb = common - (low_b + high_b) / 4 + overdrive / 2
-save v(clk) v(outpa) v(outnb)
+save v(clk) v(outpa) v(outna) v(outpb) v(outnb) v(readya) v(readyb)
 tran 5p 14n
 meas tran tclk when v(clk)=$&level rise=1
 meas tran tpa  when v(outpa)=$&level rise=1
 meas tran tnb  when v(outnb)=$&level rise=1
+
+* ready against the decision settled: both outputs within a tenth of vdd
+* of their rails
+let high = 0.9 * @vdd[dc]
+let low  = 0.1 * @vdd[dc]
+meas tran tpa_set  when v(outpa)=$&high rise=1
+meas tran tna_set  when v(outna)=$&low  fall=1
+meas tran tnb_set  when v(outnb)=$&high rise=1
+meas tran tpb_set  when v(outpb)=$&low  fall=1
+meas tran tready_a when v(readya)=$&level rise=1
+meas tran tready_b when v(readyb)=$&level rise=1
+let settled_a = tpa_set
+if tna_set gt tpa_set
+  let settled_a = tna_set
+end
+let settled_b = tnb_set
+if tpb_set gt tnb_set
+  let settled_b = tpb_set
+end
+let ready_lag_a_ns = (tready_a - settled_a) * 1e9
+let ready_lag_b_ns = (tready_b - settled_b) * 1e9
+let ready_lag_ns   = ready_lag_a_ns
+if ready_lag_b_ns lt ready_lag_a_ns
+  let ready_lag_ns = ready_lag_b_ns
+end
 let delay_rise_ns = (tpa - tclk) * 1e9
 let delay_fall_ns = (tnb - tclk) * 1e9
 let delay_ns      = delay_rise_ns
@@ -112,6 +145,7 @@ if delay_fall_ns gt delay_rise_ns
   let delay_ns = delay_fall_ns
 end
 print delay_rise_ns delay_fall_ns delay_ns
+print ready_lag_a_ns ready_lag_b_ns ready_lag_ns
 quit
 .endc
 

@@ -41,10 +41,15 @@ XNck2 clk_c     cmp_clk_b vss vss  sg13_lv_nmos w=2u   l=0.13u ng=2
 XPck2 clk_c     cmp_clk_b vdd vdd  sg13_lv_pmos w=4u   l=0.13u ng=2
 
 * comparator
-Xcmp  p n clk_c decision decision_b vdd vss  comparator
+* The clocked mode holds trim and zero low, and ready drives only its load.
+Xcmp  p n clk_c decision decision_b ready vss vss vss vss vss vss vss vdd vss
++     comparator
+XNrd  ready_b ready vss vss  sg13_lv_nmos w=0.74u l=0.13u
+XPrd  ready_b ready vdd vdd  sg13_lv_pmos w=1.12u l=0.13u
 
 * wire loads
 Xw1   clk_c    vss cparasitic c=5f
 Xw2   decision vss cparasitic c=3f
+Xw3   ready    vss cparasitic c=3f
 
 .ends adc_core

@@ -555,6 +555,35 @@ class TripPoint:
         return (self.below_v + self.above_v) / 2
 
 
+STEP_COLUMNS = ("common_mode", "input", "sets_low", "rsts_low", "outp_high")
+
+
+def _bracket(steps, mine, label, largest_gap):
+    """The inputs either side of one search's trip point, checked."""
+    inputs = steps["input"][mine]
+    flags = np.stack([steps[column][mine] for column in ("sets_low", "rsts_low", "outp_high")],
+                     axis=1)
+    p_wins = (flags == (1, 0, 1)).all(axis=1)
+    n_wins = (flags == (0, 1, 0)).all(axis=1)
+    unclear = ~(p_wins | n_wins)
+    if unclear.any():
+        raise MeasureError(f"{label}: no clear decision at {inputs[unclear][0] * 1e3:+.4f} mV")
+    if not (p_wins.any() and n_wins.any()):
+        raise MeasureError(f"{label}: every step decides the same way, so the trip point lies "
+                           "outside the search range")
+    below, above = inputs[n_wins].max(), inputs[p_wins].min()
+    if below >= above:
+        raise MeasureError(f"{label}: N wins at {below * 1e3:+.4f} mV and P at "
+                           f"{above * 1e3:+.4f} mV, the decisions are not monotonic")
+    if above - below > largest_gap:
+        raise MeasureError(f"{label}: the search ends {(above - below) * 1e6:.1f} uV wide, "
+                           f"more than {largest_gap * 1e6:.0f} uV")
+    common = np.unique(steps["common_mode"][mine])
+    if common.size != 1:
+        raise MeasureError(f"{label}: the common mode changes within the search")
+    return TripPoint(float(common[0]), float(below), float(above))
+
+
 def trip_points(steps, largest_gap):
     """Trip point of the first (b8) and last (b0) decision from bisection steps.
 
@@ -563,7 +592,7 @@ def trip_points(steps, largest_gap):
     the StrongARM, exactly one side must fall, the decisions must be
     monotonic in the input, and the bracket must close to largest_gap.
     """
-    for column in ("bit", "common_mode", "input", "sets_low", "rsts_low", "outp_high"):
+    for column in ("bit", *STEP_COLUMNS):
         if column not in steps:
             raise MeasureError(f"the search steps lack the column {column}")
     found = {}
@@ -571,29 +600,53 @@ def trip_points(steps, largest_gap):
         mine = steps["bit"] == bit
         if not mine.any():
             raise MeasureError(f"no search steps for b{bit}")
-        inputs = steps["input"][mine]
-        flags = np.stack([steps[column][mine] for column in ("sets_low", "rsts_low", "outp_high")],
-                         axis=1)
-        p_wins = (flags == (1, 0, 1)).all(axis=1)
-        n_wins = (flags == (0, 1, 0)).all(axis=1)
-        unclear = ~(p_wins | n_wins)
-        if unclear.any():
-            raise MeasureError(f"b{bit}: no clear decision at {inputs[unclear][0] * 1e3:+.4f} mV")
-        if not (p_wins.any() and n_wins.any()):
-            raise MeasureError(f"b{bit}: every step decides the same way, so the trip point lies "
-                               "outside the search range")
-        below, above = inputs[n_wins].max(), inputs[p_wins].min()
-        if below >= above:
-            raise MeasureError(f"b{bit}: N wins at {below * 1e3:+.4f} mV and P at "
-                               f"{above * 1e3:+.4f} mV, the decisions are not monotonic")
-        if above - below > largest_gap:
-            raise MeasureError(f"b{bit}: the search ends {(above - below) * 1e6:.1f} uV wide, "
-                               f"more than {largest_gap * 1e6:.0f} uV")
-        common = np.unique(steps["common_mode"][mine])
-        if common.size != 1:
-            raise MeasureError(f"b{bit}: the common mode changes within the search")
-        found[name] = TripPoint(float(common[0]), float(below), float(above))
+        found[name] = _bracket(steps, mine, f"b{bit}", largest_gap)
     return found
+
+
+@dataclasses.dataclass(frozen=True)
+class TrimFigures:
+    trips:          dict        # signed code: TripPoint
+    range_up_v:     float       # trip point at +31 less that at code zero
+    range_down_v:   float       # trip point at code zero less that at -31
+    largest_step_v: float       # largest change between codes one apart
+    monotonic:      bool        # trip point rises with every measured code
+
+
+def trim_figures(steps, largest_gap, full_code=31):
+    """Range, largest step and monotonicity of the offset trim from bisection steps.
+
+    steps holds the columns code (signed, trim5 high for positive codes),
+    common_mode, input, sets_low, rsts_low and outp_high. Codes zero and
+    plus and minus full_code must be searched, and at least one pair of
+    codes one apart. A step is taken between every such pair, across zero
+    too, with its sign, so a step that falls counts by its size.
+    """
+    for column in ("code", *STEP_COLUMNS):
+        if column not in steps:
+            raise MeasureError(f"the search steps lack the column {column}")
+    codes = steps["code"]
+    if np.any(codes != np.round(codes)):
+        raise MeasureError("a trim code is not a whole number")
+    trips = {int(code): _bracket(steps, codes == code, f"code {int(code):+d}", largest_gap)
+             for code in np.unique(codes)}
+    for needed in (0, full_code, -full_code):
+        if needed not in trips:
+            raise MeasureError(f"no search steps for code {needed:+d}")
+    if len({trip.common_mode_v for trip in trips.values()}) != 1:
+        raise MeasureError("the common mode differs between codes")
+
+    order = sorted(trips)
+    offsets = np.array([trips[code].offset_v for code in order])
+    steps_v = [trips[code + 1].offset_v - trips[code].offset_v
+               for code in order if code + 1 in trips]
+    if not steps_v:
+        raise MeasureError("no two searched codes are one apart")
+    return TrimFigures(trips=trips,
+                       range_up_v=trips[full_code].offset_v - trips[0].offset_v,
+                       range_down_v=trips[0].offset_v - trips[-full_code].offset_v,
+                       largest_step_v=float(max(abs(step) for step in steps_v)),
+                       monotonic=bool(np.all(np.diff(offsets) > 0)))
 
 
 # ------------------------------------------------------------------------------

@@ -204,6 +204,20 @@ def offset():
     _print("offset_mv", measure.worst_abs(offsets))
 
 
+def trim():
+    """Offset against the trim code, and the open zero switch."""
+    steps = measure.read_table(pathlib.Path(_environment("SIGNOFF_DIR")) / "trim.txt")
+    figures = measure.trim_figures(steps, largest_gap=50e-6)
+    for code, point in sorted(figures.trips.items()):
+        print(f"code {code:+3d}: trip between {point.below_v * 1e3:+.4f} and "
+              f"{point.above_v * 1e3:+.4f} mV")
+    _print("trim_range_up_mv", figures.range_up_v * 1e3)
+    _print("trim_range_down_mv", figures.range_down_v * 1e3)
+    _print("trim_range_mv", min(figures.range_up_v, figures.range_down_v) * 1e3)
+    _print("trim_step_max_mv", figures.largest_step_v * 1e3)
+    _print("trim_monotonic", int(figures.monotonic))
+
+
 def bootstrap():
     """Device voltages of the switch pair, and its sampled P/N error against the input."""
     vdd = _vdd()
@@ -287,7 +301,8 @@ def bootstrap():
 
 
 BENCHES = {"sine": sine, "dc8": dc8, "overrange": overrange, "wakeup": wakeup,
-           "cm_recovery": cm_recovery, "array": array, "offset": offset, "bootstrap": bootstrap}
+           "cm_recovery": cm_recovery, "array": array, "offset": offset, "trim": trim,
+           "bootstrap": bootstrap}
 
 
 def main(arguments):

@@ -11,7 +11,7 @@ sampling -- sampled P/N error against input level and slope, for the converter m
 * ------------------------------------------------------------------------------
 
 * the opening lines of every model deck, so that the draw matches theirs
-Xcmp  p n clk_c decision decision_b vdd vss  comparator
+Xcmp  p n clk_c decision decision_b ready trim5 trim4 trim3 trim2 trim1 trim0 zero vdd vss  comparator
 XNck1 cmp_clk_b cmp_clk   vss vss  sg13_lv_nmos w=0.5u l=0.13u
 XPck1 cmp_clk_b cmp_clk   vdd vdd  sg13_lv_pmos w=1u   l=0.13u
 XNck2 clk_c     cmp_clk_b vss vss  sg13_lv_nmos w=2u   l=0.13u ng=2
@@ -51,6 +51,15 @@ Xbsn  inn n track vdd vss  bootstrap
 
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0
+
+* comparator trim and zero held low
+Vtrim5  trim5 vss 0
+Vtrim4  trim4 vss 0
+Vtrim3  trim3 vss 0
+Vtrim2  trim2 vss 0
+Vtrim1  trim1 vss 0
+Vtrim0  trim0 vss 0
+Vzero   zero  vss 0
 
 * bench reference, 10 ohm, 10 nF with 0.1 ohm of series resistance
 Vref  vref_s   0        {vref}

@@ -16,7 +16,7 @@ weights -- residues of the array along a forced code path, for the converter mod
 * draw in every deck of one sample.
 
 * comparator with the core's clock buffer, wire loads and the logic input
-Xcmp  p n clk_c decision decision_b vdd vss  comparator
+Xcmp  p n clk_c decision decision_b ready trim5 trim4 trim3 trim2 trim1 trim0 zero vdd vss  comparator
 XNck1 cmp_clk_b cmp_clk   vss vss  sg13_lv_nmos w=0.5u l=0.13u
 XPck1 cmp_clk_b cmp_clk   vdd vdd  sg13_lv_pmos w=1u   l=0.13u
 XNck2 clk_c     cmp_clk_b vss vss  sg13_lv_nmos w=2u   l=0.13u ng=2
@@ -78,6 +78,15 @@ Xdrv  pre7_in pre6_in pre5_in pre4_in pre3_in pre2_in pre1_in pre0_in
 * supplies
 Vdd   vdd 0 {vdd}
 Vss   vss 0 0
+
+* comparator trim and zero held low
+Vtrim5  trim5 vss 0
+Vtrim4  trim4 vss 0
+Vtrim3  trim3 vss 0
+Vtrim2  trim2 vss 0
+Vtrim1  trim1 vss 0
+Vtrim0  trim0 vss 0
+Vzero   zero  vss 0
 
 * reference: bench source, 10 ohm, 10 nF with 0.1 ohm at the pin
 Vref  vref_s 0 {vref}
