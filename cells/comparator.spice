@@ -14,7 +14,7 @@
 * pair integrates in weak inversion with more gain: the regenerative pair's
 * threshold mismatch reaches the input times 0.14 (0.19 with a 1 um tail,
 * 0.34 in the first cut with an 8 um tail).
-XMt   tailc clk  vss  vss   sg13_lv_nmos w=0.6u  l=0.13u
+XMt   tail  tailg vss  vss   sg13_lv_nmos w=0.6u  l=0.13u
 
 * input pair
 * 4 x 2.5 um fingers, 100 um2 a device for 0.55 mV of offset sigma from the
@@ -27,10 +27,17 @@ XM1   xn   inp   tail vss   sg13_lv_nmos w=40u   l=2.5u  ng=10
 XM2   xp   inn   tail vss   sg13_lv_nmos w=40u   l=2.5u  ng=10
 
 * tail cut-off
-* Opens the tail once the latch has decided, so the pair's channel never
-* reaches its full charge and xn, xp stop short of vss. It took a third off
-* the comparator's charge a decision.
-XMa   tail armed tailc vss  sg13_lv_nmos w=4u    l=0.13u
+* tailg is clk until the latch has decided, so the tail opens then, the
+* pair's channel never reaches its full charge and xn, xp stop short of vss.
+* It took a third off the comparator's charge a decision. A second switch in
+* series with XMt did the same, but left the tail node with no operating
+* point while clk was held low.
+XGin  clkb  clk     vss vss   sg13_lv_nmos w=0.3u  l=0.13u
+XGip  clkb  clk     vdd vdd   sg13_lv_pmos w=0.5u  l=0.13u
+XGn1  tailg clkb    vss vss   sg13_lv_nmos w=0.3u  l=0.13u
+XGn2  tailg decided vss vss   sg13_lv_nmos w=0.3u  l=0.13u
+XGp1  tailg clkb    tg  vdd   sg13_lv_pmos w=1u    l=0.13u
+XGp2  tg    decided vdd vdd   sg13_lv_pmos w=1u    l=0.13u
 
 * regenerative pair
 * NMOS 0.5 x 8 um, 4 um2 for 0.4 mV at the input. At 2 x 0.13 um they put
@@ -84,23 +91,21 @@ XN2b  nb    outp  vss vss   sg13_lv_nmos w=0.5u  l=0.13u
 XP2a  outn  rsts  vdd vdd   sg13_lv_pmos w=0.5u  l=0.13u
 XP2b  outn  outp  vdd vdd   sg13_lv_pmos w=0.5u  l=0.13u
 
-* decided, NAND of sets and rsts; armed drives the tail cut-off
+* decided, NAND of sets and rsts
 XDn1  decided sets  nd  vss sg13_lv_nmos w=0.3u  l=0.13u
 XDn2  nd      rsts  vss vss sg13_lv_nmos w=0.3u  l=0.13u
 XDp1  decided sets  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
 XDp2  decided rsts  vdd vdd sg13_lv_pmos w=0.3u  l=0.13u
-XAn   armed   decided vss vss sg13_lv_nmos w=0.5u l=0.13u
-XAp   armed   decided vdd vdd sg13_lv_pmos w=1u   l=0.13u
 
 * ready
 * Two long stages hold ready back, so that it rises at least 0.2 ns after
-* outp and outn have settled at fast, where the latch is quickest.
-XR1n  ready1  armed   vss vss sg13_lv_nmos w=0.3u l=0.65u
-XR1p  ready1  armed   vdd vdd sg13_lv_pmos w=0.5u l=0.65u
-XR2n  ready2  ready1  vss vss sg13_lv_nmos w=0.3u l=0.65u
-XR2p  ready2  ready1  vdd vdd sg13_lv_pmos w=0.5u l=0.65u
-XR3n  ready   ready2  vss vss sg13_lv_nmos w=0.3u l=0.13u
-XR3p  ready   ready2  vdd vdd sg13_lv_pmos w=0.5u l=0.13u
+* outp and outn have settled at fast, where the latch is quickest. An
+* inverter more on decided left the tail node with no operating point in
+* the model's sampling deck, where clk is held low.
+XR1n  ready1  decided vss vss sg13_lv_nmos w=0.3u l=0.65u
+XR1p  ready1  decided vdd vdd sg13_lv_pmos w=0.5u l=0.65u
+XR2n  ready   ready1  vss vss sg13_lv_nmos w=0.3u l=0.65u
+XR2p  ready   ready1  vdd vdd sg13_lv_pmos w=0.5u l=0.65u
 
 * ------------------------------------------------------------------------------
 * Offset trim
@@ -164,10 +169,11 @@ XMz   inp     zero    inn vss sg13_lv_nmos w=0.15u l=0.13u
 * Wire loads
 * ------------------------------------------------------------------------------
 
-* xn and xp run along the ten fingers of the pair, about 40 um
+* xn, xp and the tail run along the ten fingers of the pair, about 40 um
 Xw1   son   vss cparasitic c=1.5f
 Xw2   sop   vss cparasitic c=1.5f
 Xw3   xn    vss cparasitic c=3f
 Xw4   xp    vss cparasitic c=3f
+Xw5   tail  vss cparasitic c=3f
 
 .ends comparator
