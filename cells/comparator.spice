@@ -111,13 +111,15 @@ XR2p  ready   ready1  vdd vdd sg13_lv_pmos w=0.5u l=0.65u
 * Offset trim
 * ------------------------------------------------------------------------------
 
-* Binary MOS capacitors on son (trim5 high) or sop (trim5 low), each on
+* Binary PMOS capacitors on son (trim5 high) or sop (trim5 low), each on
 * while its control line is low. A capacitor on the latch node trims with
 * less spread over the corners than one on xn and xp (1.8 against 2.0 from
 * slow to fast), and a current added beside the pair, in 0.15 um devices,
-* spread six times. Each control line is an inverter of its trim bit whose
-* NMOS returns to the side's rail, so the other side's lines stay high.
-* Code zero leaves every capacitor off on both sides.
+* spread six times. NMOS capacitors (gate on son) trimmed the same way, but
+* the model's sampling deck found no operating point with them. Each
+* control line is an inverter of its trim bit whose NMOS returns to the
+* side's rail, so the other side's lines stay high. Code zero leaves every
+* capacitor off on both sides.
 XSn   rail_p  trim5   vss vss sg13_lv_nmos w=1u    l=0.13u
 XSp   rail_p  trim5   vdd vdd sg13_lv_pmos w=2u    l=0.13u
 
@@ -145,17 +147,17 @@ XKn1p ctn1    trim1   vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 XKn0n ctn0    trim0   trim5 vss sg13_lv_nmos w=0.15u l=0.13u
 XKn0p ctn0    trim0   vdd vdd sg13_lv_pmos w=0.15u l=0.13u
 
-* capacitors, 0.15 x 0.13 um a unit
-XCp4  ctp4    son     ctp4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-XCp3  ctp3    son     ctp3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-XCp2  ctp2    son     ctp2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-XCp1  ctp1    son     ctp1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-XCp0  ctp0    son     ctp0 vss sg13_lv_nmos w=0.15u l=0.13u
-XCn4  ctn4    sop     ctn4 vss sg13_lv_nmos w=0.15u l=0.13u m=16
-XCn3  ctn3    sop     ctn3 vss sg13_lv_nmos w=0.15u l=0.13u m=8
-XCn2  ctn2    sop     ctn2 vss sg13_lv_nmos w=0.15u l=0.13u m=4
-XCn1  ctn1    sop     ctn1 vss sg13_lv_nmos w=0.15u l=0.13u m=2
-XCn0  ctn0    sop     ctn0 vss sg13_lv_nmos w=0.15u l=0.13u
+* capacitors, 0.15 x 0.13 um a unit, gate on the control line
+XCp4  son     ctp4    son  vdd sg13_lv_pmos w=0.15u l=0.13u m=16
+XCp3  son     ctp3    son  vdd sg13_lv_pmos w=0.15u l=0.13u m=8
+XCp2  son     ctp2    son  vdd sg13_lv_pmos w=0.15u l=0.13u m=4
+XCp1  son     ctp1    son  vdd sg13_lv_pmos w=0.15u l=0.13u m=2
+XCp0  son     ctp0    son  vdd sg13_lv_pmos w=0.15u l=0.13u
+XCn4  sop     ctn4    sop  vdd sg13_lv_pmos w=0.15u l=0.13u m=16
+XCn3  sop     ctn3    sop  vdd sg13_lv_pmos w=0.15u l=0.13u m=8
+XCn2  sop     ctn2    sop  vdd sg13_lv_pmos w=0.15u l=0.13u m=4
+XCn1  sop     ctn1    sop  vdd sg13_lv_pmos w=0.15u l=0.13u m=2
+XCn0  sop     ctn0    sop  vdd sg13_lv_pmos w=0.15u l=0.13u
 
 * ------------------------------------------------------------------------------
 * Input short for offset search
