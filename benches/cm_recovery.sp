@@ -25,8 +25,6 @@ Rin   sinn inn 50
 * enable
 Ven   en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 
-* The step is held to 0.2 ns, as in the sine bench. This deck has not
-* been compared at ngspice's own 1 ns limit.
 .tran 1n {tstop} 0 0.2n uic
 
 .control

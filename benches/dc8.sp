@@ -39,7 +39,7 @@ Rin   sinn inn 50
 * enable
 Ven   en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 
-.tran 1n {tstop} uic
+.tran 1n {tstop} 0 0.2n uic
 
 .control
 run

@@ -2,7 +2,10 @@
 * fixture.spice     supplies, reference, clock and loads of the converter
 * ------------------------------------------------------------------------------
 
-* The deck sets fclk and drives inp, inn and en_s.
+* The deck sets fclk and drives inp, inn and en_s. Every deck holds its time
+* step to 0.2 ns. At ngspice's own 1 ns limit, runs at fast stopped with
+* timestep too small in the middle of a near-metastable decision, where a
+* PSP transistor kept asking for limiting in every Newton iteration.
 
 .include $ROOT/cells/adc_core.spice
 .include $ROOT/cells/adc.spice

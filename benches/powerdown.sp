@@ -22,7 +22,7 @@ Rin   sinn inn 50
 * enable
 Ven   en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd} {toff} {vdd} {toff + 100p} 0)
 
-.tran 1n {tstop} uic
+.tran 1n {tstop} 0 0.2n uic
 
 * leakage over the last half of the power-down
 .meas tran idd_avg      avg i(Vdd)   from={toff + 500n} to={tstop}

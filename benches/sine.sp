@@ -22,8 +22,6 @@ Rin   sinn inn 50
 * enable
 Ven   en_s 0 pwl(0 0 {ten} 0 {ten + 100p} {vdd})
 
-* The step is held to 0.2 ns. With ngspice's own 1 ns limit one code of
-* the 32 at typical came out 188 against 187.
 .tran 1n {tstop} 0 0.2n uic
 
 .control

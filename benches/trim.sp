@@ -53,7 +53,9 @@ Xw3   ready vss cparasitic c=3f
 
 .ic v(outp)=0 v(outn)={vdd}
 
-.option method=gear reltol=1e-5
+* A shunt of 1 Tohm on every node lets the operating point converge at slow
+* with the trim capacitors on; without it codes 15 and 16 found none.
+.option method=gear reltol=1e-5 rshunt=1e12
 
 .control
 option noinit

@@ -62,7 +62,7 @@ let vth   = @vdd[dc] / 2
 
 * phase 0: eight steady conversions
 let tstop0 = 7 * tclkv + 8 * 12 * tclkv + 60e-9
-tran 1n $&tstop0 uic
+tran 1n $&tstop0 0 0.2n uic
 let word = (v(d8) gt vth) * 256 + (v(d7) gt vth) * 128 + (v(d6) gt vth) * 64
 +        + (v(d5) gt vth) * 32 + (v(d4) gt vth) * 16 + (v(d3) gt vth) * 8
 +        + (v(d2) gt vth) * 4 + (v(d1) gt vth) * 2 + (v(d0) gt vth)
@@ -134,7 +134,7 @@ let tclkv = 1 / 60e6
 let vth   = @vdd[dc] / 2
 let ten2v  = 60.5 * tclkv + 0.2e-9
 let tstop1 = ten2v + 6 * tclkv + 3 * 12 * tclkv + 30e-9
-tran 1n $&tstop1 uic
+tran 1n $&tstop1 0 0.2n uic
 
 * delay from en to the sampling instant, where the switch gate falls through vdd/2
 let ten2m = ten2v - 10e-9

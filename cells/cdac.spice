@@ -489,10 +489,11 @@ XC0_0 a0 b0 cap_cmim w=2u l=2u
 * sampling capacitors
 * ------------------------------------------------------------------------------
 
-* 40 units of 8 x 8 um (15.39 Cu each) and 56 trim units of 2 x 2 um a side,
-* 671.6 Cu. The trim count sets the full scale at typical on the extracted
-* array: on an earlier drawn array 56 units gave -0.19 % in the array bench
-* and 63 units -0.87 %, and on the present one 56 units give -0.64 %.
+* 40 units of 8 x 8 um (15.39 Cu each) and 44 trim units of 2 x 2 um a side,
+* 659.6 Cu. The trim count sets the full scale at typical on the extracted
+* array, about 0.1 % a unit. The comparator's 100 um2 input pair adds its
+* gate charge to the sampled charge, and with it 56 units gave -1.74 % at
+* typical in the converter's dc8 bench, against -0.53 % with the 45 um2 pair.
 
 XCsp0 p vss cap_cmim w=8u l=8u
 XCsp1 p vss cap_cmim w=8u l=8u
@@ -578,18 +579,6 @@ XCtp40 p vss cap_cmim w=2u l=2u
 XCtp41 p vss cap_cmim w=2u l=2u
 XCtp42 p vss cap_cmim w=2u l=2u
 XCtp43 p vss cap_cmim w=2u l=2u
-XCtp44 p vss cap_cmim w=2u l=2u
-XCtp45 p vss cap_cmim w=2u l=2u
-XCtp46 p vss cap_cmim w=2u l=2u
-XCtp47 p vss cap_cmim w=2u l=2u
-XCtp48 p vss cap_cmim w=2u l=2u
-XCtp49 p vss cap_cmim w=2u l=2u
-XCtp50 p vss cap_cmim w=2u l=2u
-XCtp51 p vss cap_cmim w=2u l=2u
-XCtp52 p vss cap_cmim w=2u l=2u
-XCtp53 p vss cap_cmim w=2u l=2u
-XCtp54 p vss cap_cmim w=2u l=2u
-XCtp55 p vss cap_cmim w=2u l=2u
 
 XCsn0 n vss cap_cmim w=8u l=8u
 XCsn1 n vss cap_cmim w=8u l=8u
@@ -675,18 +664,6 @@ XCtn40 n vss cap_cmim w=2u l=2u
 XCtn41 n vss cap_cmim w=2u l=2u
 XCtn42 n vss cap_cmim w=2u l=2u
 XCtn43 n vss cap_cmim w=2u l=2u
-XCtn44 n vss cap_cmim w=2u l=2u
-XCtn45 n vss cap_cmim w=2u l=2u
-XCtn46 n vss cap_cmim w=2u l=2u
-XCtn47 n vss cap_cmim w=2u l=2u
-XCtn48 n vss cap_cmim w=2u l=2u
-XCtn49 n vss cap_cmim w=2u l=2u
-XCtn50 n vss cap_cmim w=2u l=2u
-XCtn51 n vss cap_cmim w=2u l=2u
-XCtn52 n vss cap_cmim w=2u l=2u
-XCtn53 n vss cap_cmim w=2u l=2u
-XCtn54 n vss cap_cmim w=2u l=2u
-XCtn55 n vss cap_cmim w=2u l=2u
 
 * dummy ring around each Cs block, both plates on vss
 XCd0 vss vss cap_cmim w=8u l=8u

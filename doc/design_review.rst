@@ -327,7 +327,75 @@ the logic's former RTL. The table below gives what was found.
      - Rows logic_bench and logic_reset; every transistor bench runs the
        gated RTL through d_cosim.
 
-5 Held under review
+5 Review of the landed converter
+================================
+
+The landed converter was reviewed by a clean-clone sign-off run with an
+empty home folder, by reading its netlists, benches, model and logic, and
+by short runs of single benches at single corners. It found rows that pass
+only at the point where they are measured, and a sign-off whose CPU time
+leaves little room on a small machine. The table below gives each case,
+its fix and its cover.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 28 24
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 23
+     - At ff, 1.32 V, -20 C with a 0.55 V input common mode, XMt of the N
+       sampling switch is forward-biased by 0.204 V at a 0.15 V input,
+       against the project's 0.2 V, because top stays up to 0.2 V below
+       vdd through track with a boost of about 1.0 V.
+     - a project row missed inside the specified ranges
+     - Boost capacitor 15 x 15 um, so top stays within 0.07 V of vdd
+       (failure note 35). Worst junction -0.143 V.
+     - Rows bootstrap_* at 0.55 and 0.65 V common mode at slow and fast,
+       and at fast with -20 C (nine points, bootstrap bench).
+   * - 24
+     - A second draw of 20 samples at slow gives 1.022 mV of offset sigma
+       against the row's 1 mV, where the row's own draw gives 0.938 mV. A
+       comparator of exactly 1 mV passes the row about two times in five.
+     - erodes the DNL budget and the stretch row
+     - Comparator redesigned for at most 0.8 mV on the row's draw, traded
+       against its power (failure note 39).
+     - Row comparator_offset; the second draw recorded in the README.
+   * - 25
+     - Every forced run of the model decides b8 = 1, so bit 7 is measured
+       only with poln and its other polarity is assumed.
+     - an unmeasured error at the model's worst DNL code
+     - A forced run on the path of code 254 (b8 = 0); every bit fitted in
+       both polarities, the fit's residual printed for every bit; the
+       precharge slope fitted on the step in P - N (failure note 36).
+     - Model bench figures bit7_asymmetry_lsb and
+       weight_residual_max_lsb; a model test with a known polarity
+       asymmetry (tests/test_model.py).
+   * - 26
+     - At typical the supply bench gives 46.65, 48.08 and 49.54 uA at
+       0.55, 0.60 and 0.65 V common mode, 0.46 uA inside the limit at the
+       top of the specified range.
+     - the binding supply row has no margin over the input range
+     - Comparator energy a decision cut (failure note 39); target 45 uA
+       at every common mode.
+     - Row supply_current_common_mode (50 uA at 0.55 and 0.65 V, typical)
+       and the stretch row supply_current_target (45 uA).
+   * - 27
+     - The clean-clone sign-off took 10,160 s of CPU, about 85 of CI's 120
+       minutes on a 2-core machine, a third of its time points from the
+       0.2 ns step limit of every converter bench.
+     - a submission from a small machine may not land
+     - The stop at fast traced to a PSP transistor that asks for limiting
+       in every Newton iteration (failure note 34). The limit, lifted where
+       every figure stayed the same, had to return once the comparator
+       changed. Supply over two frames, the bootstrap bench over seven
+       frames, the model's forced runs shortened.
+     - ``.ci/run`` prints its CPU time; the README gives each bench's.
+
+6 Held under review
 ====================
 
 The charge-sharing algebra and signs, the full scale of 1024 Cu VREF / Cs,

@@ -690,10 +690,17 @@ run of that commit at 0.2 ns. None stopped.
      - 0.431 uA, 1120.8 uA, 4,567 points
 
 The sine's point count at typical is from a scratch rerun of the same deck
-at 0.2 ns, which gave 55.528 dB, the clean-clone run's figure. dc8,
-wakeup, supply and powerdown now run at ngspice's own limit. The sine
-keeps the 0.2 ns step, because one of its codes moved, and so do the
-cm_recovery and overrange decks, which were not compared.
+at 0.2 ns, which gave 55.528 dB, the clean-clone run's figure. dc8, wakeup,
+supply and powerdown then ran at ngspice's own limit, and the sine kept the
+0.2 ns step because one of its codes moved.
+
+With the comparator of entry 39 and the 15 um boost capacitor of entry 35,
+dc8 at fast stopped again at ngspice's own limit, at 627 ns with a step of
+1.25e-21 s, "cause unrecorded" (scratch run of the merged tree), while the
+same deck at 0.2 ns completed. A limit lifted because one set of circuits
+happened to pass is not a fix, so every converter bench holds its step to
+0.2 ns again. The cure at the cause needs the limiting device named, which
+ngspice 45 does not do, and the sign-off keeps the cost of the 0.2 ns step.
 
 35 Sampling switch junction at fast and cold
 ============================================
@@ -779,3 +786,157 @@ Fitted down to bit 0 from the pair on the path of code 257 (slow), bit 2
 came out at 6.91, 3.43 and 6.01 fF in the three samples, and bit 0 at 0.76
 and 3.05 fF with no value at all in sample 1. No threshold moved by more
 than 1/64 LSB either way. Bits 3 to 0 still take bit 4's share a unit.
+
+39 Comparator power against its offset
+======================================
+
+The supply bench drew 46.65, 48.08 and 49.54 uA at typical with 0.55, 0.60
+and 0.65 V input common mode, against a target of 45 uA, and the offset
+row read 0.938 mV on its own draw and 1.022 mV on a second one, against a
+target of 0.8 mV. The input pair's channel charge grows with its area, so
+each attempt was judged on three figures: the comparator's own current
+with its clock running at 60 MHz, typical, 0.55 and 0.65 V (the comparator
+and its clock buffer alone, schematic); the resolve delay at slow; and an
+offset sigma estimated from each device's threshold sensitivity at slow
+and the kit's mismatch coefficients (scratch runs).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 12 12 16
+
+   * - Comparator
+     - Current, 0.55 / 0.65 V
+     - Delay, slow
+     - Sigma, estimate
+     - Kept
+   * - as landed (45 um2 pair, 1 um tail)
+     - 24.1 / 29.3 uA
+     - 2.27 ns
+     - 1.00 mV
+     -
+   * - tail opened once the latch has decided
+     - 15.9 / 19.1 uA
+     - 2.49 ns
+     - 1.00 mV
+     - yes
+   * - the same, pair 28 x 2.5 um (70 um2)
+     - 19.0 / 22.7 uA
+     - 2.69 ns
+     - 0.81 mV
+     - no
+   * - the same, pair 18 x 4 um (72 um2)
+     - 19.9 / 24.1 uA
+     - 3.40 ns
+     - 0.79 mV
+     - no, slower and more current
+   * - 45 um2 pair, regenerative NMOS 8 x 1 um
+     - 18.2 / 22.4 uA
+     - 3.04 ns
+     - 1.06 mV
+     - no, the PMOS share rose from 0.04 to 0.09
+   * - 45 um2 pair, regenerative PMOS 4 x 0.13 um
+     - 16.2 / 19.1 uA
+     - 2.48 ns
+     - 0.99 mV
+     - no
+   * - 0.6 um tail, 45 um2 pair
+     - 14.5 / 16.8 uA
+     - 3.09 ns
+     - 0.95 mV
+     - the tail
+   * - 0.6 um tail, 70 um2 pair
+     - 16.8 / 19.4 uA
+     - 3.38 ns
+     - 0.77 mV
+     - no, 0.909 mV on the row's draw with the trim added
+   * - 0.6 um tail, 100 um2 pair
+     - 19.8 / 22.6 uA
+     - 3.87 ns
+     - 0.70 mV
+     - yes
+
+Opening the tail once the latch has decided keeps the pair's channel from
+reaching its full charge and stops xn and xp short of vss, which took a
+third off the comparator's charge a decision and most of its slope over
+the common mode. The 70 um2 pair gave 40.37 and 41.24 uA in the supply
+bench at 0.55 and 0.65 V, but 0.909 mV on the row's draw. The kept
+comparator gives 43.25, 43.79 and 44.35 uA, and 0.620 mV on the row's draw
+and 0.647 mV on the second (scratch runs on the final cell). The offset
+samples change completely whenever devices are added to the cell, so the
+draws of successive versions were not correlated (0.909, 0.771 and
+0.620 mV), and the sensitivity estimate, about 0.7 mV, is the fairer guide
+to the geometry. The 100 um2 pair adds its gate charge to the sampled
+charge, and full scale fell by about 1.2 % at every corner (dc8 at
+typical -1.74 % against -0.53 %, at fast -2.92 % against -1.74 %); Cs lost
+12 trim units a side to restore it.
+
+40 Offset trim step too large
+=============================
+
+The trim must reach 4 mV each way in steps of at most 0.25 mV at every
+corner. One unit of each element below was searched at the last decision
+(scratch runs, nominal).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Trim element, one unit
+     - slow
+     - typical
+     - fast
+   * - current beside the pair, 0.15 x 2.5 um
+     - 0.094 mV
+     - 0.296 mV
+     - 0.579 mV
+   * - current beside the pair, 1 x 2.5 um
+     - 1.13 mV
+     - 1.56 mV
+     - 1.84 mV
+   * - NMOS capacitor on xn or xp, 0.15 x 0.13 um
+     - 0.14 mV
+     - 0.28 mV
+     - 0.31 mV
+   * - 31 such units on xn or xp
+     - 4.1 mV
+     - 6.5 mV
+     - 8.2 mV
+   * - 31 NMOS capacitors on son or sop
+     - 3.7 mV
+     - 5.2 mV
+     - 6.6 mV
+
+A current trims six times more at fast than at slow, and longer current
+units trimmed mostly through the idle unit's capacitance and spread 2.4 to
+2.9 times. A capacitor on the latch nodes spreads 1.8 times. In the cell,
+0.17 um NMOS units weighed 0.26, 0.64, 1.37, 2.82 and 5.61 mV at typical,
+so the carry into bit 4 stepped 0.57 mV. At 0.15 um the trim bench gave a
+largest step of 0.31, 0.42 and 0.52 mV at slow, typical and fast, with a
+range of 5.5 to 9.8 mV. NMOS capacitors left the model's sampling deck
+with no operating point (entry 42), and the PMOS capacitors that replaced
+them give 0.48 and 0.55 mV at typical and fast. Bit 4 weighs 4 to 6 % more
+a unit than bits 3 to 0 together, for a cause not found. The smallest unit
+is itself about 0.3 mV at fast, so a smaller element is needed, for
+example two capacitors in series or a node of less gain. The row
+trim_step stays open.
+
+41 ready with the decision
+==========================
+
+Taken from one inverter after the NAND of sets and rsts, ready rose 0.01
+to 0.02 ns before outp and outn had settled. Two stages at L 0.5 um gave
+0.215 ns at fast, and two at L 0.65 um give 0.33 to 0.45 ns at the three
+corners (resolve bench, scratch runs).
+
+42 Tail node with no operating point
+====================================
+
+The model's sampling deck holds clk low, and its operating point falls
+back to a transient one. It stopped with "trouble with node xcmp.tailc"
+or "xcmp.tail", then NaN everywhere, with a cut-off switch in series with
+the tail switch (above or below it), with one more inverter after the
+decision, and with NMOS trim capacitors (gate on son or sop). The tail
+switch now takes a NOR of clk's complement and the decision, ready comes
+from the decision through two long stages, the tail carries a wire load,
+and the trim capacitors are PMOS with the gate on the control line. The
+sampling deck then completes at slow.

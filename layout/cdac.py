@@ -127,7 +127,7 @@ CS_RIGHT   = GRID_W + 56.0
 # Trim units stand in the channel right of the grid, beyond the P and N
 # spines. TRIMS must equal the trim count a side in cells/cdac.spice, or
 # LVS fails.
-TRIMS        = 56
+TRIMS        = 44
 TRIM_X0      = GRID_W + 14.0
 TRIM_PER_ROW = 9
 TRIM_Y0      = 40.0
