@@ -54,29 +54,18 @@ def write_steps(folder, rows):
     (folder / "offset.txt").write_text("\n".join([HEADER, *rows]) + "\n")
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            values[name] = float(value)
-    return values
 
 
-@pytest.fixture
-def bench_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_trip_points_of_a_known_comparator(bench_folder, capsys):
+def test_trip_points_of_a_known_comparator(bench_folder, printed):
     write_steps(bench_folder, search(8, 1.234e-3) + search(0, -0.567e-3))
     assert post.main(["offset"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     assert values["offset_first_mv"] == pytest.approx(1.234, abs=0.016)
     assert values["offset_last_mv"] == pytest.approx(-0.567, abs=0.016)
     assert values["offset_mv"] == values["offset_first_mv"]
@@ -87,23 +76,23 @@ def test_bench_output_at_typical(bench_folder, capsys):
     assert post.main(["offset"]) == 0
     output = capsys.readouterr().out
     assert "b8 at 0.600 V common mode: trip between -0.0312 and +0.0000 mV" in output
-    assert figures(output)["offset_mv"] == pytest.approx(-0.015625)
+    assert float(output.split("offset_mv = ")[1].split()[0]) == pytest.approx(-0.015625)
 
 
 @pytest.mark.parametrize("first, last", [(0.4e-3, -0.9e-3), (-0.9e-3, 0.4e-3),
                                          (2.5e-3, -1.5e-3), (-1.5e-3, 2.5e-3)])
-def test_offset_is_the_larger_magnitude_with_its_sign(bench_folder, capsys, first, last):
+def test_offset_is_the_larger_magnitude_with_its_sign(bench_folder, first, last, printed):
     write_steps(bench_folder, search(8, first) + search(0, last))
     assert post.main(["offset"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     worst = first if abs(first) > abs(last) else last
     assert values["offset_mv"] == pytest.approx(worst * 1e3, abs=0.016)
 
 
-def test_order_of_the_searches_does_not_matter(bench_folder, capsys):
+def test_order_of_the_searches_does_not_matter(bench_folder, printed):
     write_steps(bench_folder, search(0, -0.567e-3) + search(8, 1.234e-3))
     assert post.main(["offset"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     assert values["offset_first_mv"] == pytest.approx(1.234, abs=0.016)
     assert values["offset_last_mv"] == pytest.approx(-0.567, abs=0.016)
 

@@ -34,29 +34,18 @@ def write_steps(folder, trips):
     (folder / "trim.txt").write_text("\n".join([HEADER, *rows]) + "\n")
 
 
-def figures(text):
-    values = {}
-    for line in text.splitlines():
-        name, separator, value = line.partition(" = ")
-        if separator:
-            values[name] = float(value)
-    return values
 
 
-@pytest.fixture
-def bench_folder(tmp_path, monkeypatch):
-    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
-    return tmp_path
 
 
 # ------------------------------------------------------------------------------
 # Known answers
 # ------------------------------------------------------------------------------
 
-def test_linear_trim(bench_folder, capsys):
+def test_linear_trim(bench_folder, printed):
     write_steps(bench_folder, linear(0.2e-3, offset=0.1e-3))
     assert post.main(["trim"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     assert values["trim_range_up_mv"] == pytest.approx(6.2, abs=0.03)
     assert values["trim_range_down_mv"] == pytest.approx(6.2, abs=0.03)
     assert values["trim_range_mv"] == pytest.approx(6.2, abs=0.03)
@@ -65,39 +54,39 @@ def test_linear_trim(bench_folder, capsys):
 
 
 @pytest.mark.parametrize("up, down", [(5e-3, 3e-3), (3e-3, 5e-3)])
-def test_range_is_the_shorter_side(bench_folder, capsys, up, down):
+def test_range_is_the_shorter_side(bench_folder, up, down, printed):
     trips = {code: code / 31 * (up if code > 0 else down) for code in CODES}
     write_steps(bench_folder, trips)
     assert post.main(["trim"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     assert values["trim_range_up_mv"] == pytest.approx(up * 1e3, abs=0.03)
     assert values["trim_range_down_mv"] == pytest.approx(down * 1e3, abs=0.03)
     assert values["trim_range_mv"] == pytest.approx(3.0, abs=0.03)
 
 
 @pytest.mark.parametrize("wide", [16, -15])
-def test_largest_step_on_either_side(bench_folder, capsys, wide):
+def test_largest_step_on_either_side(bench_folder, wide, printed):
     trips = linear(0.15e-3)
     trips[wide] += 0.25e-3
     write_steps(bench_folder, trips)
     assert post.main(["trim"]) == 0
-    assert figures(capsys.readouterr().out)["trim_step_max_mv"] == pytest.approx(0.4, abs=0.03)
+    assert printed()["trim_step_max_mv"] == pytest.approx(0.4, abs=0.03)
 
 
-def test_step_that_falls(bench_folder, capsys):
+def test_step_that_falls(bench_folder, printed):
     trips = linear(0.2e-3)
     trips[16] = trips[15] - 0.3e-3
     write_steps(bench_folder, trips)
     assert post.main(["trim"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     assert values["trim_monotonic"] == 0
     assert values["trim_step_max_mv"] == pytest.approx(0.3, abs=0.03)
 
 
-def test_side_bit_swapped(bench_folder, capsys):
+def test_side_bit_swapped(bench_folder, printed):
     write_steps(bench_folder, linear(-0.2e-3))
     assert post.main(["trim"]) == 0
-    values = figures(capsys.readouterr().out)
+    values = printed()
     assert values["trim_monotonic"] == 0
     assert values["trim_range_up_mv"] == pytest.approx(-6.2, abs=0.03)
 

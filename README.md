@@ -77,11 +77,33 @@ The table below holds every row of the specification and the project's own rows.
 
 The 1.65 V limit of the bootstrap rows is the SG13G2 Process Specification's rating of |VGS| for the thin-oxide devices (sections 2.1 and 2.2), held to gate-drain and drain-source as well. The kit rates no forward bias, and -0.2 V is where a junction passes under 25 pA per um on the fast models at 85 C.
 
-The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion, and the peak current at the reference pin is 1120 uA at fast; its cause has not been examined. The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.91 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.31 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
+The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion. Over the 50 ns after en falls, the reference pin's current peaks at PDPEAK_CI uA at fast and returns PDCHARGE_CI pC net to the pin, while the same window one frame earlier, in a conversion that goes on, peaks at PDFRAMEPEAK_CI uA and draws PDFRAMECHARGE_CI pC. So the entry draws no charge from VREF through the array. Its peak is the gate edges of the switches coupling into the vref net, the same size as the negative peak of a normal frame (-1129 uA at fast). The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.91 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.31 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
 
-### 2.1 Comparator offset
+### 2.1 Comparator
 
-The offset bench finds the comparator's trip point by bisection at the first decision (0.600 V common mode, after 3.5 cycles of reset) and at the last (0.595 V, one cycle after the decision before it), with the held P/N capacitance and the core's clock buffer. Over 20 fixed-seed mismatch samples at slow the sigma is 0.938 mV (0.932 mV at the first decision, 0.938 mV at the last), schematic, same run.
+The comparator is a StrongARM with an NMOS input pair of 40 x 2.5 um a device (100 um2), a narrow tail switch, and a NAND SR latch behind output buffers. Its tail switch takes the clock only until the latch has decided, so the pair's channel never reaches its full charge and xn and xp stop short of vss. That cut about a third of the comparator's charge a decision and most of its slope over the input common mode, which paid for the larger pair. Its ports for the later modes are given in the table below. The clocked mode ties trim and zero low and leaves ready loaded but unused.
+
+| Port | Direction | Function |
+|---|---|---|
+| ready | out | high once the latch has decided, low in reset; rises 0.33 to 0.45 ns after outp and outn have settled |
+| trim[5:0] | in | offset trim: trim5 chooses the side, trim4 to trim0 switch binary PMOS capacitors onto son or sop; code zero loads neither side |
+| zero | in | closes a 0.15 x 0.13 um NMOS from inp to inn |
+
+The offset bench finds the trip point by bisection at the first decision (0.600 V common mode, after 3.5 cycles of reset) and at the last (0.595 V, one cycle after the decision before it), with the held P/N capacitance and the core's clock buffer. The trim bench searches the trip point at the last decision for trim codes 0, plus and minus 1, 15, 16 and 31, and prints the range each way from code zero, the largest step between codes one apart, and whether the trip point rises with the code. It also takes the open zero switch's capacitance and leakage from its operating point with the inputs 0.4 V either side of the common mode. The figures before and after the redesign are given below (schematic with wire loads).
+
+| Figure | Landed comparator | Present comparator | Run |
+|---|---|---|---|
+| offset sigma, 20 samples at slow, the row's draw | 0.938 mV | OFFSET_CI mV | CI CI_COMMIT |
+| offset sigma, 20 samples at slow, second draw (`--seed 2`) | 1.022 mV | 0.647 mV | scratch run of f628bdf |
+| 0.5 mV resolved at slow | 2.27 ns | DELAY_CI ns | CI CI_COMMIT |
+| supply at typical, 0.55 / 0.60 / 0.65 V common mode | 46.65 / 48.08 / 49.54 uA | SUPPLY_CI uA | CI CI_COMMIT |
+| trim range, shorter side, slow / typical / fast | | TRIMRANGE_CI mV | CI CI_COMMIT |
+| largest trim step, slow / typical / fast | | TRIMSTEP_CI mV | CI CI_COMMIT |
+| trim monotonic | | TRIMMONO_CI | CI CI_COMMIT |
+| ready after outp and outn, slow / typical / fast | | READY_CI ns | CI CI_COMMIT |
+| open zero switch at fast: capacitance on each input, difference, leakage | | ZERO_CI | CI CI_COMMIT |
+
+The supply figures of the landed comparator are from scratch runs of 8ebce79 at four frames. The offset samples change completely whenever devices are added to the cell, so successive versions drew unrelated samples (0.909, 0.771 and 0.620 mV on the row's draw), and an estimate from each device's threshold sensitivity and the kit's mismatch coefficients, about 0.7 mV, is the fairer guide to the geometry (doc/failures.rst, entry 39). The trim misses its 0.25 mV step at every corner (entry 40). Whether code zero adds at most 5 % to the delay and to the energy of a decision against the same cell without the trim has not been run. Both stand in signoff/pending.
 
 ### 2.2 Drawn array
 
@@ -135,13 +157,15 @@ The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that 
 
 ### 2.5 Run time
 
-The whole of `.ci/run` on a clean clone of a8e972e took 25.0 minutes on the 8 cores: 63 s to install and build, then the two sign-offs side by side with the tests beside them. The converter's spec check took 1253 s, 10,550 s of single-thread jobs, the longest the three sine runs at 999 to 1020 s; the agreement runs took 404 to 413 s each (dc8 on transistors and the model's block runs) and the model runs 157 to 159 s. Its three planted faults then took 183 s, the model fault's three samples side by side. The drawn array's sign-off (DRC, LVS, extraction, the array bench's end thresholds and its layout fault) took 8.6 minutes on one core beside it.
+Every simulation runs on one ngspice thread, so the sign-off's cost is its CPU time, and `.ci/run` prints the user and system time of everything it ran on its last lines. A time point of the whole converter costs about 15 ms, nearly all of it in the PSP models of its MOS devices, so a bench's cost is its time points. CPU_SUMMARY_CI
 
-The clean-clone run of 54d73a2, with the converter on eight jobs, took 32.1 minutes: signoff gave each of the three faults two of the eight, so the model fault ran its samples in two rounds (338 s), and the four long dc8 runs of row linearity_common_mode were started last, after the twenty short offset runs, and the last of them ended 216 s after every other run. The converter now takes one job more than the machine's cores, nine at most (three a fault on 8 cores), and its project rows start with linearity_common_mode. While the drawn array's check runs, ten single-thread jobs share the 8 cores.
+The CPU of each bench at each corner is given below, from the same run. Each figure is the wall time of that single-thread run, from its deck's start to its log's last line, with the machine's cores all busy, so it bounds the run's CPU from above.
 
-The CI run of 951765c failed: the wakeup run at slow passed its 10-minute time-out on a machine about a third slower than the one above (the drawn array's DRC took 390 s against 294 s). Every simulation of the converter now has twice its bench's minutes (patience = 2 in signoff/siachargeshare.toml; doc/failures.rst, entry 33).
+CPU_TABLE_CI
 
-Before the model was built, the clean-clone runs took 25.8 (8e038c7), 29.9 (e9c93b8), 30.3 (6fb57ae) and 27.4 minutes (a4e34d1, MIM units merged in the simulated netlist), with the array bench's 32 forced runs a corner in the sign-off (about 650 s each). The sign-off now runs its two end thresholds (about 75 s a corner) and `make array-carry` the rest (doc/failures.rst, entry 32). CPU time of the supply bench at commit 8e038c7 (4.6 frames at typical, `/usr/bin/time` on `signoff sim`): 184.3 s on the extracted cdac against 141.2 s on the cdac schematic, so about 40 s and 31 s a conversion. The machine's speed varied by about 15 % between identical runs.
+Lifting the 0.2 ns step limit of the converter benches was tried (doc/failures.rst, entry 34). dc8, wakeup, supply and powerdown kept every figure at ngspice's own 1 ns limit on the circuits of 8ebce79, with a third fewer time points (dc8 about 9,950 points a run, wakeup 18,500), and one code of the sine at typical moved. With the present comparator dc8 at fast stopped again at that limit, so every converter bench holds its step to 0.2 ns, and the sign-off misses its aim of 7,200 s of CPU, which stands in signoff/pending. The supply bench now averages two frames instead of four (48.19 against 48.14 uA at typical at the 1 ns limit on 8ebce79), and the bootstrap bench runs seven frames instead of seventeen. The comparator grew from 35 to 83 devices with its ports and trim, which adds roughly 10 to 15 % to a time point of the whole converter.
+
+Earlier runs of the whole `.ci/run` on a clean clone took 25.0 minutes on 8 cores (a8e972e) and 10,160 s of CPU (8ebce79). Every simulation of the converter has twice its bench's minutes (patience = 2 in signoff/siachargeshare.toml), since a machine a third slower once ran the wakeup bench at slow past its 10 minutes (doc/failures.rst, entry 33).
 
 ### 2.6 Converter model
 
@@ -152,24 +176,30 @@ Its parameters come from block simulations that the same bench makes, at its own
 | Parameter | Block run | Slow, sample 1 | Typical |
 |---|---|---|---|
 | capacitance matrix | the extracted netlist, MIM values from a short run | P and N 6.22 pF to fixed nets, 0.25 pF between them | 5.81 pF, 0.25 pF |
-| switch capacitance of each bit, a plate | four forced runs: pairs 2 LSB apart at full scale (code 511) and at mid-scale (code 257), attenuation from sampled P - N to each decision | 106.9 fF (bit 7) to 1.8 fF (bit 0) | 224 fF (bit 7) |
-| plate voltages of each bit and polarity, and their slope with the joined node | the same runs, P - N and common mode after each bit | slope -1.2 mV/V | slope -1.1 mV/V |
+| switch capacitance of each bit, a plate | five forced runs: a pair 2 LSB apart on the path of code 257 and one run on that of code 254 (b8 = 0), each to the last decision, and one run on each of the paths of codes 511 and 0 that stops after bit 7; attenuation from sampled P - N to each decision | 114.4 fF (bit 7), 82.1 fF (bit 6) | 229.7 fF (bit 7) |
+| plate voltages of each bit and polarity, and their slope with the joined node | the same runs, P - N and common mode after each bit, the slope fitted on the step in P - N of the two paths | slope -3.1 mV/V | slope -2.6 mV/V |
 | comparator offset at the first and last decision's common mode | bisection of the comparator in the sample, at the forced runs' common modes | -0.45 mV at 0.597 V | -0.02 mV at 0.597 and 0.609 V |
 | comparator noise, an estimate | .noise at the start of regeneration, over 1/(2 x integration time) | 159 uV rms | 185 uV rms |
 | kT/C noise | Cs and P/N capacitance | 32 uV rms | 36 uV rms |
 | sampled error against level and slope | bootstrap and cdac, nine frames of a near-Nyquist sine | delay -0.95 ns, gain error -0.08 % | delay -0.67 ns, gain error -0.10 % |
 
-The model bench then converts a 4096-point coherent sine at -1 dBFS in bin 1967 (2.401 MHz) and a noiseless ramp of 64 points an LSB, and prints sndr_db, dnl_max_lsb, inl_max_lsb and missing codes. The agreement bench runs dc8 on transistors and the model at the same eight inputs, each with that run's own blocks, and prints code_error_lsb; it also prints the model's SNDR, DNL and INL at its corner. Figures of the clean-clone run of a8e972e are given below.
+The switch capacitance of bits 7 to 4 is fitted from the pair's attenuation. That of bits 3 to 0 is extrapolated as bit 4's share a unit, because fitted from the pair it scattered from nothing to 3 fF on bit 0 while no threshold of the model moved by more than 1/64 LSB (doc/failures.rst, entry 38). Every bit is now shared onto P and onto N in the forced runs, so each bit's weight is measured in both polarities. The model's log gives each bit's weight in both polarities, its precharge voltages and the fit's residual, and the bench prints bit7_asymmetry_lsb (bit 7's weight with polp less that with poln) and weight_residual_max_lsb (the largest miss of the fitted model along any forced run). The weights of the runs below are from scratch runs of ec33d3f (slow, three samples, and the agreement bench at typical), before the comparator changed.
 
-| Figure | slow, samples 1, 2, 3 | typical | fast |
-|---|---|---|---|
-| SNDR, model | 54.25, 53.66, 53.80 dB | 54.01 dB | 53.87 dB |
-| largest DNL, model | 0.17, 0.53, 0.66 LSB | 0.18 LSB | 0.27 LSB |
-| largest INL, model | 0.21, 0.38, 0.50 LSB | 0.27 LSB | 0.34 LSB |
-| comparator offset in the sample | -0.45, -1.39, -1.80 mV | | |
-| code error against dc8 on transistors | | 0 LSB | 0 LSB (slow 0 LSB) |
+| Bit | slow, sample 1, polp / poln | slow, sample 3, polp / poln | typical, polp / poln | largest residual |
+|---|---|---|---|---|
+| 7 | 127.837 / 127.844 | 127.869 / 127.887 | 127.084 / 127.109 | 0.0116 |
+| 6 | 63.860 / 63.879 | 63.788 / 63.804 | 63.468 / 63.481 | 0.0008 |
+| 5 | 31.956 / 31.946 | 31.869 / 31.886 | 31.743 / 31.749 | 0.0004 |
+| 4 | 15.959 / 15.948 | 15.953 / 15.965 | 15.902 / 15.905 | 0.0002 |
+| 3 to 0 | 8.006, 4.005, 2.011, 1.010 / 8.018, 4.018, 2.010, 1.011 | 8.020, 4.017, 2.001, 1.013 / 8.013, 4.015, 2.002, 1.012 | 7.974, 3.995, 1.999, 1.006 / 7.976, 3.996, 2.000, 1.007 | 0.0006 |
 
-The DNL stretch goal of 0.5 LSB is missed in the two samples with the largest offset, at code 255. The comparator sees the whole held difference at the first decision and 0.53 of it at the last (forced runs at slow), so an offset moves the last decisions' thresholds about twice as far as the first's, about 0.29 LSB of mid-scale DNL a mV. The typical and fast columns and the slow code error come from the agreement bench, whose runs carry no mismatch.
+Weights are in LSB at the sampled input, residuals in LSB over the three slow samples and typical. Bit 7's two polarities differ by 0.006 to 0.025 LSB, so the 0.2 to 0.45 LSB that its unmeasured polarity might have carried at code 255 is not there. The 1.1 to 2.8 mV between the precharge voltages of bits 6 to 0 came from reading them on two paths, and the slope that joined the paths on plate a alone had left bit 7 0.13 to 0.15 LSB off every forced run (entry 36).
+
+The model bench then converts a 4096-point coherent sine at -1 dBFS in bin 1967 (2.401 MHz) and a noiseless ramp of 64 points an LSB, and prints sndr_db, dnl_max_lsb, inl_max_lsb and missing codes. The agreement bench runs dc8 on transistors and the model at the same eight inputs, each with that run's own blocks, and prints code_error_lsb; it also prints the model's SNDR, DNL and INL at its corner. Figures of the clean-clone run of CI_COMMIT are given below.
+
+MODEL_TABLE_CI
+
+The comparator sees the whole held difference at the first decision and 0.53 of it at the last (forced runs at slow), so an offset moves the last decisions' thresholds about twice as far as the first's, about 0.29 LSB of mid-scale DNL a mV. The typical and fast columns and the slow code error come from the agreement bench, whose runs carry no mismatch.
 
 ### 2.7 Control logic and figure of merit
 
@@ -189,6 +219,19 @@ The figure of merit at 5 MS/s and typical is given below.
 | total | 271.8 uW | |
 
 With the model's SNDR at typical, 54.01 dB for a -1 dBFS sine near Nyquist (agreement bench, CI a8e972e), the effective number of bits is (54.01 - 1.76) / 6.02 = 8.68, and the figure of merit P / (2^ENOB f_s) is 132.6 fJ a conversion step, or 35.5 fJ without the logic. The logic's 60 MHz clock tree and registers take most of the power.
+
+### 2.8 Sampling switch
+
+The sampling switch's boost capacitor is 15 x 15 um (about 0.34 pF), so the top plate stays within 0.07 V of vdd at a 0.15 V input at ff, 1.32 V, -20 C, and XMt's source junction is no longer forward-biased by 0.2 V there (doc/failures.rst, entry 35). The bootstrap bench drives the switch pair on the extracted cdac with a 2.25 MHz full-scale sine over seven frames, phased so that the falls of track meet both peaks of the input and its steepest slope, and prints each device's largest voltages, the most forward-biased junction, the supply current and each sample's error. Its rows run at 0.60 V common mode at every corner, at 0.55 and 0.65 V at slow and fast, and at fast also at -20 C. The figures of the final cell are given below (scratch runs of 4754bf6, schematic switch on the extracted cdac, before the comparator changed, which the bench does not hold).
+
+| Point | vgs, V | vgd, V | vds, V | junction, V |
+|---|---|---|---|---|
+| typical, 0.55 / 0.60 / 0.65 V | 1.293 / 1.312 / 1.355 | 1.338 / 1.337 / 1.336 | 1.510 / 1.560 / 1.591 | -0.107 / -0.104 / -0.104 |
+| slow, 0.55 / 0.60 / 0.65 V | 1.194 / 1.231 / 1.271 | 1.178 / 1.177 / 1.176 | 1.497 / 1.555 / 1.610 | -0.143 / -0.137 / -0.138 |
+| fast, 85 C, 0.55 / 0.60 / 0.65 V | 1.410 / 1.408 / 1.410 | 1.471 / 1.471 / 1.470 | 1.476 / 1.518 / 1.557 | -0.114 / -0.114 / -0.114 |
+| fast, -20 C, 0.55 / 0.60 / 0.65 V | 1.424 / 1.424 / 1.424 | 1.460 / 1.459 / 1.457 | 1.520 / 1.559 / 1.601 | -0.121 / -0.112 / -0.112 |
+
+The worst junction was -0.204 V before (ff, 1.32 V, -20 C, 0.55 V, XMt) and is now -0.143 V (slow, 0.55 V, XMi2p's drain, which track kicks above vdd as it falls). The larger capacitor raised the pair's supply current by 4 to 5 % (1.297 against 1.241 uA at typical) and the largest drain-source voltage from 1.51 V to 1.61 V (XMg1 at slow, 0.65 V), 40 mV inside the rating. vgs and vds are set by a spike of about 50 ps at the fall of track, and where the time steps land moves them by up to 15 mV between runs of the same phase. The seven-frame bench gave the same junction within 3.4 mV and vgd within 6 mV as the seventeen-frame bench it replaced (scratch runs), in 7,500 time points a run against 18,100. The sampled-error fit stays in the model's own sampling run, because seven frames give too few samples for its five terms.
 
 ## 3 Build and sign-off
 
