@@ -342,7 +342,9 @@ each bit's precharge switches open half a cycle before it is shared.
 
 With en low every register of the logic is cleared at once: track, the
 precharge and polarity controls, cmp_clk, data and valid go low, so no
-path from vref to P, N or vss stays closed and only leakage flows. The
+path from vref to P, N or vss stays closed and only leakage flows. Entered
+in the middle of a conversion, the 50 ns after en falls return charge to
+the reference pin rather than draw it (section 3). The
 sampling switches stay in their hold state, which keeps their boost
 capacitors charged. The clock may keep running.
 
@@ -442,11 +444,14 @@ below.
      - The logic's clock tree and registers at 60 MHz take most of the
        power; see section 3.
    * - no calibration named in the notes' description
-     - no trim or calibration, long comparator input pair
+     - no trim or calibration in use, long comparator input pair, a
+       comparator tail that opens once the latch has decided
      - Offset moves the thresholds of the late decisions more than the
-       first (about 0.29 LSB of mid-scale DNL a mV), so the pair is 45 um2 a
-       device for about 1 mV of offset sigma. Capacitor calibration is
-       later work.
+       first (about 0.29 LSB of mid-scale DNL a mV), so the pair is 100 um2
+       a device for about 0.7 mV of offset sigma, and the tail's cut-off
+       pays for the larger pair's charge. The comparator carries an offset
+       trim, a ready output and an input short for the later self-timed and
+       calibration modes, which the clocked mode ties off.
 
 10 Plots
 ========

@@ -940,3 +940,51 @@ switch now takes a NOR of clk's complement and the decision, ready comes
 from the decision through two long stages, the tail carries a wire load,
 and the trim capacitors are PMOS with the gate on the control line. The
 sampling deck then completes at slow.
+
+43 Sign-off CPU over its aim
+============================
+
+The sign-off is meant to take at most 7,200 s of CPU on a clean clone,
+against 10,160 s for 8ebce79. The attempts so far are listed below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Attempt
+     - Result
+   * - dc8, wakeup, supply and powerdown at ngspice's own step limit
+     - a third fewer points and the same figures on the circuits of
+       8ebce79, but dc8 at fast stopped with the present comparator
+       (entry 34); withdrawn
+   * - supply over two frames, bootstrap bench over seven
+     - supply 4,400 points a run against about 7,700, bootstrap 7,500
+       against 18,100, which paid for the bootstrap rows' six new points
+   * - forced runs of the model stopped after their last strobe, the
+       full-scale paths after bit 7
+     - about 3,925 points a model run against 4,380 (entry 37)
+
+The clean-clone run of 141463d took 10,869 s of CPU. The comparator grew
+from 35 to 83 devices with its ports and trim, about 10 to 15 % on every
+time point of the whole converter; its offset bench now takes about 53 s a
+sample against about 20 s, and the new trim bench about 205 s a corner.
+The sine (about 950 s a corner), wakeup (about 500 s), dc8 (about 260 s,
+thirteen runs with the agreement bench) and the model's block runs hold
+most of the rest. The aim stands in signoff/pending.
+
+44 Planted pair-width fault without a value
+===========================================
+
+The planted fault comparator_pair_width puts one device of the input pair
+at half width, and row sndr (model, slow, three samples) is meant to catch
+it. On the comparator of entry 39 the model's sampling deck, which holds
+the comparator in reset, found no operating point in sample 1 ("trouble
+with node xcmp.tail", the tail node, which floats in reset), so the row had
+no value there, and the sign-off counts a run without a value as an error,
+not as a caught fault. Samples 2 and 3 gave 46.89 and 46.81 dB against
+47 dB (scratch run of the merged tree; clean-clone run of 141463d). The
+wider pair's weaker inversion also makes the fault's offset smaller than on
+the landed comparator, which lost 419 codes to it. A shunt of 1 Tohm on
+every node of the sampling deck let sample 1 converge, but the unpatched
+model then lost two of its three samples the same way, so it was not kept.
+The fault stands in signoff/pending.
