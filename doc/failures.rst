@@ -982,9 +982,8 @@ the comparator in reset, found no operating point in sample 1 ("trouble
 with node xcmp.tail", the tail node, which floats in reset), so the row had
 no value there, and the sign-off counts a run without a value as an error,
 not as a caught fault. Samples 2 and 3 gave 46.89 and 46.81 dB against
-47 dB (scratch run of the merged tree; clean-clone run of 141463d). The
-wider pair's weaker inversion also makes the fault's offset smaller than on
-the landed comparator, which lost 419 codes to it. A shunt of 1 Tohm on
+47 dB (scratch run of the merged tree; clean-clone run of 141463d),
+against 42.4 to 43.0 dB on the landed comparator (entry 31). A shunt of 1 Tohm on
 every node of the sampling deck let sample 1 converge, but the unpatched
 model then lost two of its three samples the same way, so it was not kept.
 The fault stands in signoff/pending.
