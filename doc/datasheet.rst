@@ -81,8 +81,8 @@ The converter's pins are listed in the table below.
 
 The table below holds every row of the specification and of the
 project's sign-off configuration, with a few figures that no row judges.
-"CI a8e972e" is ``.ci/run`` on a clean clone of commit a8e972e, which ended
-SIGNOFF PASS on both configurations. A transistor figure is taken with the
+"CI 75b7731" is ``.ci/run`` on a clean clone of commit 75b7731, which ended
+SIGNOFF OPEN on the converter, with every failing item in its pending list, and SIGNOFF PASS on the drawn array. A transistor figure is taken with the
 cdac as its extracted layout and the other blocks as schematics with
 estimated wire loads.
 
@@ -116,130 +116,130 @@ estimated wire loads.
      -
    * - function_typical: SNDR, near-Nyquist sine, -1 dBFS
      - at least 47 dB
-     - 55.53 dB
+     - 56.09 dB
      - typical
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - function: the same at every corner
      - at least 47 dB
-     - 54.30 / 55.53 / 56.31 dB
+     - 55.14 / 56.09 / 54.19 dB
      - slow / typical / fast
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - sndr: SNDR, 4096-point near-Nyquist sine, three mismatch samples
      - at least 47 dB
-     - 54.25, 53.66, 53.80 dB
+     - 54.51, 54.28, 54.02 dB
      - slow
      - model
-     - CI a8e972e
+     - CI 75b7731
    * - sndr_stretch
      - at least 50 dB (stretch)
-     - 53.66 dB worst
+     - 54.02 dB worst
      - slow
      - model
-     - CI a8e972e
+     - CI 75b7731
    * - dnl_stretch: largest DNL, three mismatch samples
      - at most 0.5 LSB (stretch)
-     - 0.17, 0.53, 0.66 LSB (missed)
+     - 0.16, 0.25, 0.33 LSB
      - slow
      - model
-     - CI a8e972e
+     - CI 75b7731
    * - Largest INL, endpoint line, three mismatch samples
      -
-     - 0.21, 0.38, 0.50 LSB
+     - 0.22, 0.24, 0.31 LSB
      - slow
      - model
-     - CI a8e972e
+     - CI 75b7731
    * - model_agreement: model codes against transistor codes, eight DC inputs
      - at most 1 LSB
-     - 0 LSB
+     - 1 / 0 / 0 LSB
      - slow, typical, fast
      - model and transistors
-     - CI a8e972e
+     - CI 75b7731
    * - linearity: eight DC inputs, distance from the endpoint line
      - at most 2 LSB
-     - 0.43 LSB
-     - every corner
+     - 0.57 / 0.43 / 0.43 LSB
+     - slow / typical / fast
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - linearity_mismatch: the same, three mismatch samples
      - at most 2 LSB
-     - 0.71, 0.43, 0.43 LSB
+     - 0.57, 0.57, 0.57 LSB
      - slow
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - linearity_common_mode: the same at 0.55 and 0.65 V common mode
      - at most 2 LSB
      - 0.71 LSB worst
      - slow, fast
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - full_scale: full scale against 1.60 x VREF
      - within 3 %
-     - -0.12 / -0.53 / -1.74 %
+     - +0.29 / -0.53 / -1.74 %
      - slow / typical / fast
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - array_full_scale: the drawn array alone
      - within 3 %
-     - -0.01 / -0.64 / -1.70 %
+     - +0.22 / -0.49 / -1.67 %
      - slow / typical / fast
      - extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - wakeup: first conversion 100 ns after en against the steady code
      - at most 1 LSB
      - 0 LSB
      - every corner
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - en to first sampling instant, latest clock phase
      -
      - 91.9 ns
      - slow
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - comparator_delay: 0.5 mV resolved
      - at most 5 ns
-     - 2.27 ns
+     - 3.87 ns
      - slow
      - schematic with wire loads
-     - CI a8e972e
+     - CI 75b7731
    * - Comparator offset, sigma of 20 samples (project row)
      - at most 1 mV
-     - 0.938 mV
+     - 0.620 mV
      - slow
      - schematic
-     - CI a8e972e
+     - CI 75b7731
    * - Comparator noise at the comparator, rms (an estimate from .noise)
      -
-     - 159 / 185 / 208 uV
+     - 98 / 110 / 128 uV
      - slow / typical / fast
      - schematic
-     - CI a8e972e
+     - CI 75b7731
    * - supply_current: analog supply at 5 MS/s
      - at most 50 uA
-     - 48.1 uA
+     - 43.8 uA
      - typical
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - Analog supply at the other corners (stretch)
      - at most 50 uA
-     - 40.2 / 58.0 uA (missed at fast)
+     - 37.8 / 52.3 uA (missed at fast)
      - slow / fast
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - Reference pin current at 5 MS/s (not supply current)
      -
-     - 15.1 uA
+     - 15.06 uA
      - typical
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - powerdown_current: analog core, en low
      - at most 1 uA
-     - 0.431 uA
+     - 0.455 uA
      - fast
      - transistors, extracted cdac
-     - CI a8e972e
+     - CI 75b7731
    * - Control logic power at 5 MS/s, logic bench activity
      -
      - 199.0 uW
@@ -248,52 +248,86 @@ estimated wire loads.
      - make flow-power, a8e972e
    * - Figure of merit, analog, reference and logic
      -
-     - 132.6 fJ a step (271.8 uW, ENOB 8.68)
+     - 122.3 fJ a step (266.6 uW, ENOB 8.77)
      - typical
      - model SNDR, transistor and routed power
-     - CI a8e972e and make flow-power
+     - CI 75b7731 and make flow-power a8e972e
    * - logic_bench: failed checks
      - 0
      - 0
      - one run
      - RTL, Verilator
-     - CI a8e972e
+     - CI 75b7731
    * - logic_reset: unknown outputs after en
      - 0
      - 0
      - one run
      - RTL, Icarus
-     - CI a8e972e
+     - CI 75b7731
    * - setup_slack: worst, slow and fast, 5 % derate
      - at least 0 ns
      - 1.105 ns
      - slow
      - routed netlist
-     - CI a8e972e
+     - CI 75b7731
    * - hold_slack: worst, slow and fast, 5 % derate
      - at least 0 ns
      - 0.114 ns
      - fast
      - routed netlist
-     - CI a8e972e
+     - CI 75b7731
    * - route_violations
      - 0
      - 0
      - one flow
      - routed netlist
-     - CI a8e972e
-   * - bootstrap_vgs / vgd / vds: largest device voltage (project rows)
+     - CI 75b7731
+   * - Supply at 0.55 / 0.60 / 0.65 V common mode (project rows, 50 uA
+       and a 45 uA stretch target)
+     - at most 50 uA
+     - 43.2 / 43.8 / 44.4 uA
+     - typical
+     - transistors, extracted cdac
+     - CI 75b7731
+   * - Comparator trim range, shorter side (project row)
+     - at least 4 mV
+     - 4.88 / 6.84 / 8.38 mV
+     - slow / typical / fast
+     - schematic
+     - CI 75b7731
+   * - Comparator trim, largest step (project row)
+     - at most 0.25 mV
+     - 0.375 / 0.484 / 0.547 mV (missed)
+     - slow / typical / fast
+     - schematic
+     - CI 75b7731
+   * - Comparator ready after the decision settles (project row)
+     - at least 0.2 ns
+     - 0.385 / 0.345 / 0.329 ns
+     - slow / typical / fast
+     - schematic
+     - CI 75b7731
+   * - Comparator zero switch, open: capacitance on each input, difference,
+       leakage (project rows)
+     - 0.5 fF, 0.01 fF, 10 pA
+     - 0.160 fF, 0 fF, 1.82 pA
+     - fast
+     - schematic
+     - CI 75b7731
+   * - bootstrap_vgs / vgd / vds: largest device voltage, 0.55 to 0.65 V
+       common mode, and at fast also -20 C (project rows)
      - at most 1.65 V
-     - 1.41 / 1.43 / 1.49 V
+     - 1.42 / 1.47 / 1.61 V
      - every corner
      - schematic
-     - CI a8e972e
-   * - bootstrap_junction: most forward-biased junction (project row)
+     - CI 75b7731
+   * - bootstrap_junction: most forward-biased junction, the same points
+       (project rows)
      - at least -0.2 V
-     - -0.161 V
+     - -0.143 V
      - every corner
      - schematic
-     - CI a8e972e
+     - CI 75b7731
 
 Full scale follows the reference pin, with a fixed part from the charge
 that the switches inject: the drawn array's full scale at typical is
@@ -363,7 +397,7 @@ The input common mode must lie within 0.55 to 0.65 V. The comparator's
 NMOS input pair is sized for the lower end at the slow corner, and the
 common mode of P and N moves by under 1 mV over a conversion at slow, by
 12 mV at typical and by 24 mV at fast (forced runs of the model and
-agreement benches, CI a8e972e, extracted cdac). Outside the
+agreement benches, CI a8e972e, with the landed comparator, extracted cdac). Outside the
 range the comparator may not fire, the SR latch then keeps its last
 decision, and the codes are unspecified. Nothing is stuck: a conversion at
 0.30 V common mode followed by two at 0.60 V gives equal codes for the two
@@ -439,7 +473,7 @@ below.
        logic's bench, reset test and static timing can check. A
        self-timed bit clock is later work.
    * - 0.29 mW at 1 V and 20 MS/s, 65 fJ a conversion step
-     - 0.27 mW at 1.2 V and 5 MS/s, 133 fJ a conversion step (35.5 fJ
+     - 0.27 mW at 1.2 V and 5 MS/s, 122 fJ a conversion step (31.0 fJ
        without the logic), typical
      - The logic's clock tree and registers at 60 MHz take most of the
        power; see section 3.
@@ -460,7 +494,9 @@ Figure 1 is the model's spectrum of a near-Nyquist sine at slow, Figure 2
 its DNL and INL, Figure 3 the full scale of the drawn array against the
 reference voltage, and Figure 4 the drawn cdac. Each plot names its
 source and run. doc/plots.py makes Figures 1 to 3 from a sign-off run, and
-layout/plot.py makes Figure 4 from the GDS.
+layout/plot.py makes Figure 4 from the GDS. Figures 1 to 3 come from the
+runs named in them, made before the comparator and the Cs trim of the
+present design changed, and have not been redrawn since.
 
 .. figure:: model_spectrum.png
 

@@ -26,7 +26,7 @@ The blocks and their files are listed below.
 | bootstrap | cells/bootstrap.spice | bootstrapped NMOS sampling switch, used twice |
 | cdac | cells/cdac.spice, layout/cdac.py | Cs of each side, the reference array, its precharge and polarity switches, and the script that draws them |
 | array_driver | cells/array_driver.spice | true and complement gate drive of the cdac |
-| comparator | cells/comparator.spice | StrongARM, output buffers and NAND SR latch |
+| comparator | cells/comparator.spice | StrongARM with a tail that opens once the latch has decided, output buffers, NAND SR latch, ready output, offset trim and input short |
 | adc_core | cells/adc_core.spice | the analog core with the comparator clock buffer |
 | adc | cells/adc.spice | adc_core and the control logic through d_cosim |
 | sar_control | rtl/sar_control.sv | frame sequencer, enable synchroniser, per-bit precharge and result register |
@@ -46,38 +46,45 @@ The logic's ports are given in the table below. pre[k] precharges both plates of
 
 ## 2 Results
 
-The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit a8e972e (2026-12-20), which ended SIGNOFF PASS on both configurations, signoff/siachargeshare.toml and signoff/cdac.toml. The clean-clone run of the commit before it, 54d73a2, gave every figure the same; a8e972e changed the order and the job count of the sign-off's runs and moved the offset search into one shared function. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads; the model rows take their parameters from the same netlists. Rows marked stretch gate nothing.
+The table below holds every row of the specification and the project's own rows. The figures were made by `.ci/run` on a clean clone of commit 75b7731 (2026-12-20), which ended SIGNOFF OPEN on signoff/siachargeshare.toml, with every failing item in signoff/pending, and SIGNOFF PASS on signoff/cdac.toml, exit 0, in 28.5 minutes on 8 cores and 11,805 s of CPU. In every converter bench the cdac is its extracted layout (capacitance only, merged fingers) and the bootstrap, array driver and comparator are schematics with estimated wire loads; the model rows take their parameters from the same netlists. Rows marked stretch gate nothing.
 
 | Row | Limit | Figure | Corners run | Source |
 |---|---|---|---|---|
-| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 55.53 dB | typical | transistors, extracted cdac |
-| function: SNDR, near-Nyquist sine | at least 47 dB | 54.30 dB slow, 55.53 dB typical, 56.31 dB fast | all three | transistors, extracted cdac |
+| function_typical: SNDR, near-Nyquist sine, typical | at least 47 dB | 56.09 dB | typical | transistors, extracted cdac |
+| function: SNDR, near-Nyquist sine | at least 47 dB | 55.14 dB slow, 56.09 dB typical, 54.19 dB fast | all three | transistors, extracted cdac |
 | wakeup: first conversion after enable against the steady code | at most 1 LSB | 0 LSB at every corner | all three | transistors, extracted cdac |
-| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.43 LSB at every corner | all three | transistors, extracted cdac |
-| linearity_mismatch: the same, three fixed-seed mismatch samples | at most 2 LSB | 0.71, 0.43 and 0.43 LSB | slow | transistors, extracted cdac |
-| full_scale: full scale against the design ratio to VREF | within 3 % | -0.12 % slow, -0.53 % typical, -1.74 % fast | all three | transistors, extracted cdac |
-| comparator_delay: 0.5 mV resolved | at most 5 ns | 2.27 ns | slow | schematic with wire loads |
-| powerdown_current: analog core with en low | at most 1 uA | 0.431 uA | fast | transistors, extracted cdac |
-| supply_current: analog supply at 5 MS/s | at most 50 uA | 48.1 uA | typical | transistors, extracted cdac |
-| sndr: SNDR of a 4096-point near-Nyquist sine, three fixed-seed samples | at least 47 dB | 54.25, 53.66 and 53.80 dB | slow | model |
-| model_agreement: model codes against transistor codes, dc8 | at most 1 LSB | 0 LSB at every corner | all three | model and transistors |
-| sndr_stretch (stretch) | at least 50 dB | 53.66 dB worst | slow | model |
-| dnl_stretch (stretch) | at most 0.5 LSB | 0.17, 0.53 and 0.66 LSB (missed in two samples) | slow | model |
+| linearity: eight DC inputs, distance from the endpoint line | at most 2 LSB | 0.57 LSB slow, 0.43 LSB typical and fast | all three | transistors, extracted cdac |
+| linearity_mismatch: the same, three fixed-seed mismatch samples | at most 2 LSB | 0.57, 0.57 and 0.57 LSB | slow | transistors, extracted cdac |
+| full_scale: full scale against the design ratio to VREF | within 3 % | +0.29 % slow, -0.53 % typical, -1.74 % fast | all three | transistors, extracted cdac |
+| comparator_delay: 0.5 mV resolved | at most 5 ns | 3.87 ns | slow | schematic with wire loads |
+| powerdown_current: analog core with en low | at most 1 uA | 0.455 uA | fast | transistors, extracted cdac |
+| supply_current: analog supply at 5 MS/s | at most 50 uA | 43.8 uA | typical | transistors, extracted cdac |
+| sndr: SNDR of a 4096-point near-Nyquist sine, three fixed-seed samples | at least 47 dB | 54.51, 54.28 and 54.02 dB | slow | model |
+| model_agreement: model codes against transistor codes, dc8 | at most 1 LSB | 1 LSB slow, 0 LSB typical and fast | all three | model and transistors |
+| sndr_stretch (stretch) | at least 50 dB | 54.02 dB worst | slow | model |
+| dnl_stretch (stretch) | at most 0.5 LSB | 0.16, 0.25 and 0.33 LSB | slow | model |
 | logic_bench: failed checks of the logic bench | 0 | 0 | one run | RTL, Verilator |
 | logic_reset: outputs unknown after en | 0 | 0 | one run | RTL, Icarus |
 | setup_slack: worst setup slack, slow and fast, 5 % derate | at least 0 ns | 1.105 ns (slow) | one flow | routed netlist, OpenSTA |
 | hold_slack: worst hold slack, slow and fast, 5 % derate | at least 0 ns | 0.114 ns (fast) | one flow | routed netlist, OpenSTA |
 | route_violations: after detailed routing | 0 | 0 | one flow | OpenROAD |
-| array_full_scale (drawn array alone, signoff/cdac.toml) | within 3 % | -0.01 % slow, -0.64 % typical, -1.70 % fast | all three | extracted cdac |
-| comparator_offset (project): offset sigma, 20 fixed-seed samples | at most 1 mV | 0.938 mV | slow | schematic |
-| bootstrap_vgs, bootstrap_vgd, bootstrap_vds (project): largest device voltage | at most 1.65 V | 1.41, 1.43 and 1.49 V | all three | schematic |
-| bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.161 V | all three | schematic |
+| array_full_scale (drawn array alone, signoff/cdac.toml) | within 3 % | +0.22 % slow, -0.49 % typical, -1.67 % fast | all three | extracted cdac |
+| comparator_offset (project): offset sigma, 20 fixed-seed samples | at most 1 mV | 0.620 mV | slow | schematic |
+| trim_range, trim_step, trim_monotonic (project): comparator trim | at least 4 mV, at most 0.25 mV, 1 | 4.88 / 6.84 / 8.38 mV, 0.375 / 0.484 / 0.547 mV (missed), 1 | slow / typical / fast | schematic |
+| ready_lag (project): ready after outp and outn settle | at least 0.2 ns | 0.385 / 0.345 / 0.329 ns | slow / typical / fast | schematic |
+| zero_switch_capacitance, zero_switch_balance, zero_switch_leakage (project) | at most 0.5 fF, 0.01 fF, 10 pA | 0.160 fF, 0 fF, 1.82 pA | fast | schematic |
+| bootstrap_vgs, bootstrap_vgd, bootstrap_vds (project): largest device voltage | at most 1.65 V | 1.41, 1.47 and 1.56 V | all three, 0.60 V | schematic |
+| bootstrap_junction (project): most forward-biased junction | at least -0.2 V | -0.137 V | all three, 0.60 V | schematic |
+| bootstrap_*_slow_common_mode (project): the same at 0.55 and 0.65 V | as above | vgs 1.28, vgd 1.18, vds 1.61 V, junction -0.143 V | slow | schematic |
+| bootstrap_*_fast_common_mode (project): the same at 0.55 and 0.65 V, 85 C and -20 C | as above | vgs 1.42, vgd 1.47, vds 1.60 V, junction -0.121 V | fast | schematic |
 | linearity_common_mode (project): dc8 at 0.55 V and 0.65 V common mode | at most 2 LSB | 0.71 LSB at worst (fast, 0.65 V) | slow, fast | transistors, extracted cdac |
-| supply_current_corners (project, stretch) | at most 50 uA | 40.2 uA slow, 48.1 typical, 58.0 fast (missed at fast) | all three | transistors, extracted cdac |
+| supply_current_common_mode (project): supply at 0.55 and 0.65 V common mode | at most 50 uA | 43.2 and 44.4 uA | typical | transistors, extracted cdac |
+| supply_current_target (project, stretch): supply at 0.55, 0.60 and 0.65 V | at most 45 uA | 43.2, 43.8 and 44.4 uA | typical | transistors, extracted cdac |
+| supply_current_corners (project, stretch) | at most 50 uA | 37.8 uA slow, 43.8 typical, 52.3 fast (missed at fast) | all three | transistors, extracted cdac |
 
 The 1.65 V limit of the bootstrap rows is the SG13G2 Process Specification's rating of |VGS| for the thin-oxide devices (sections 2.1 and 2.2), held to gate-drain and drain-source as well. The kit rates no forward bias, and -0.2 V is where a junction passes under 25 pA per um on the fast models at 85 C.
 
-The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.1 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion. Over the 50 ns after en falls, the reference pin's current peaks at PDPEAK_CI uA at fast and returns PDCHARGE_CI pC net to the pin, while the same window one frame earlier, in a conversion that goes on, peaks at PDFRAMEPEAK_CI uA and draws PDFRAMECHARGE_CI pC. So the entry draws no charge from VREF through the array. Its peak is the gate edges of the switches coupling into the vref net, the same size as the negative peak of a normal frame (-1129 uA at fast). The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase; the first sample's held P - N lies within 0.040 LSB of the steady one at every corner. The sine bench finds at least 7.91 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.31 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
+The figures that no row judges are printed by the same benches, in the same run. The supply bench draws 15.06 uA from the reference pin at typical (reference charge, not supply current). The powerdown bench enters power-down halfway through a conversion. Over the 50 ns after en falls, the reference pin's current peaks at 1120.7 (out of the chip) uA at fast and returns 0.147 pC net to the pin, while the same window one frame earlier, in a conversion that goes on, peaks at 8262 uA and draws 2.95 pC. So the entry draws no charge from VREF through the array. Its peak is the gate edges of the switches coupling into the vref net, the same size as the negative peak of a normal frame (-1129 uA at fast). The wakeup bench measures 91.9 ns from en to the sampling instant at slow and 91.8 ns at typical and fast, with en 0.2 ns after a falling clock edge, the latest phase, and the first sample's held P - N lies within 0.030 LSB of the steady one at every corner. The sine bench finds at least 7.93 ns from a polarity switch opening to a precharge or sampling switch closing, and at least 7.33 ns from both precharge switches of a bit opening to its own polarity switches closing, at the switch gates, at all three corners.
 
 ### 2.1 Comparator
 
@@ -93,15 +100,15 @@ The offset bench finds the trip point by bisection at the first decision (0.600 
 
 | Figure | Landed comparator | Present comparator | Run |
 |---|---|---|---|
-| offset sigma, 20 samples at slow, the row's draw | 0.938 mV | OFFSET_CI mV | CI CI_COMMIT |
+| offset sigma, 20 samples at slow, the row's draw | 0.938 mV | 0.620 mV | CI 75b7731 |
 | offset sigma, 20 samples at slow, second draw (`--seed 2`) | 1.022 mV | 0.647 mV | scratch run of f628bdf |
-| 0.5 mV resolved at slow | 2.27 ns | DELAY_CI ns | CI CI_COMMIT |
-| supply at typical, 0.55 / 0.60 / 0.65 V common mode | 46.65 / 48.08 / 49.54 uA | SUPPLY_CI uA | CI CI_COMMIT |
-| trim range, shorter side, slow / typical / fast | | TRIMRANGE_CI mV | CI CI_COMMIT |
-| largest trim step, slow / typical / fast | | TRIMSTEP_CI mV | CI CI_COMMIT |
-| trim monotonic | | TRIMMONO_CI | CI CI_COMMIT |
-| ready after outp and outn, slow / typical / fast | | READY_CI ns | CI CI_COMMIT |
-| open zero switch at fast: capacitance on each input, difference, leakage | | ZERO_CI | CI CI_COMMIT |
+| 0.5 mV resolved at slow | 2.27 ns | 3.87 ns | CI 75b7731 |
+| supply at typical, 0.55 / 0.60 / 0.65 V common mode | 46.65 / 48.08 / 49.54 uA | 43.19 / 43.77 / 44.36 uA | CI 75b7731 |
+| trim range, shorter side, slow / typical / fast | | 4.88 / 6.84 / 8.38 mV | CI 75b7731 |
+| largest trim step, slow / typical / fast | | 0.375 / 0.484 / 0.547 mV | CI 75b7731 |
+| trim monotonic | | yes, at every corner | CI 75b7731 |
+| ready after outp and outn, slow / typical / fast | | 0.385 / 0.345 / 0.329 ns | CI 75b7731 |
+| open zero switch at fast: capacitance on each input, difference, leakage | | 0.160 fF, 0 fF, 1.82 pA | CI 75b7731 |
 
 The supply figures of the landed comparator are from scratch runs of 8ebce79 at four frames. The offset samples change completely whenever devices are added to the cell, so successive versions drew unrelated samples (0.909, 0.771 and 0.620 mV on the row's draw), and an estimate from each device's threshold sensitivity and the kit's mismatch coefficients, about 0.7 mV, is the fairer guide to the geometry (doc/failures.rst, entry 39). The trim misses its 0.25 mV step at every corner (entry 40). Whether code zero adds at most 5 % to the delay and to the energy of a decision against the same cell without the trim has not been run. Both stand in signoff/pending.
 
@@ -157,11 +164,27 @@ The input common mode must stay within 0.55 to 0.65 V. dc8 at both ends of that 
 
 ### 2.5 Run time
 
-Every simulation runs on one ngspice thread, so the sign-off's cost is its CPU time, and `.ci/run` prints the user and system time of everything it ran on its last lines. A time point of the whole converter costs about 15 ms, nearly all of it in the PSP models of its MOS devices, so a bench's cost is its time points. CPU_SUMMARY_CI
+Every simulation runs on one ngspice thread, so the sign-off's cost is its CPU time, and `.ci/run` prints the user and system time of everything it ran on its last lines. A time point of the whole converter costs about 15 ms, nearly all of it in the PSP models of its MOS devices, so a bench's cost is its time points. The clean-clone run of 75b7731 took 11,805 s of CPU (user and system) and 28.5 minutes on 8 cores, against 10,160 s for 8ebce79; the run of 141463d, with the same circuits and benches, took 10,869 s, so the figure moves by about 8 % between runs on this machine.
 
-The CPU of each bench at each corner is given below, from the same run. Each figure is the wall time of that single-thread run, from its deck's start to its log's last line, with the machine's cores all busy, so it bounds the run's CPU from above.
+The CPU of each bench at each corner is given below. Each figure is the wall time of that single-thread run, from its deck's start to its log's last line, with the machine's cores all busy, so it bounds the run's CPU from above.
 
-CPU_TABLE_CI
+| Bench | slow | typical | fast | Other points | Time points a run |
+|---|---|---|---|---|---|
+| sine | 941 | 962 | 955 | | 55,700 to 58,500 |
+| wakeup | 490 | 519 | 516 | | 29,000 to 30,300 |
+| dc8 | 266 | 282 | 279 | slow samples 258 to 259 each; 0.55 and 0.65 V: 243 to 250 each | 15,100 to 15,900 |
+| agreement (dc8 and the model's block runs) | 422 | 418 | 418 | | |
+| model (block runs and long records) | 169 to 181 a sample | | | fault: 164 to 168 a sample | about 3,900 in the forced runs |
+| supply | 55 | 63 | 56 | 0.55, 0.60, 0.65 V at typical: 64 to 67 each | 4,300 to 4,500 |
+| powerdown | | | 99 | | 9,600 |
+| offset (20 samples) | 51 to 56 a sample | | | | 15,200 to 15,400 |
+| trim | 207 | 204 | 203 | | 62,100 to 63,300 |
+| resolve | 28 | 27 | 28 | | 5,400 |
+| bootstrap | 30 | 25 | 25 | slow 0.55, 0.65 V: 30, 32; fast 0.55, 0.65 V at 85 and -20 C: 25 to 29; fault: 24 to 30 | 7,450 to 7,530 |
+| flow, logic | | 167, 32 | | logic fault: 27 | |
+| drawn array (signoff/cdac.toml) | DRC 141, LVS 48, extraction 44, array bench 423 for three corners, layout fault 35 | | | | |
+
+The times are seconds of wall time of each single-thread run of the clean-clone run of 75b7731 (clean-clone run of 141463d for the converter's runs, which are the same circuits and benches; their times agree within about 5 %), read from each run's deck and log.
 
 Lifting the 0.2 ns step limit of the converter benches was tried (doc/failures.rst, entry 34). dc8, wakeup, supply and powerdown kept every figure at ngspice's own 1 ns limit on the circuits of 8ebce79, with a third fewer time points (dc8 about 9,950 points a run, wakeup 18,500), and one code of the sine at typical moved. With the present comparator dc8 at fast stopped again at that limit, so every converter bench holds its step to 0.2 ns, and the sign-off misses its aim of 7,200 s of CPU, which stands in signoff/pending. The supply bench now averages two frames instead of four (48.19 against 48.14 uA at typical at the 1 ns limit on 8ebce79), and the bootstrap bench runs seven frames instead of seventeen. The comparator grew from 35 to 83 devices with its ports and trim, which adds roughly 10 to 15 % to a time point of the whole converter.
 
@@ -195,9 +218,18 @@ The switch capacitance of bits 7 to 4 is fitted from the pair's attenuation. Tha
 
 Weights are in LSB at the sampled input, residuals in LSB over the three slow samples and typical. Bit 7's two polarities differ by 0.006 to 0.025 LSB, so the 0.2 to 0.45 LSB that its unmeasured polarity might have carried at code 255 is not there. The 1.1 to 2.8 mV between the precharge voltages of bits 6 to 0 came from reading them on two paths, and the slope that joined the paths on plate a alone had left bit 7 0.13 to 0.15 LSB off every forced run (entry 36).
 
-The model bench then converts a 4096-point coherent sine at -1 dBFS in bin 1967 (2.401 MHz) and a noiseless ramp of 64 points an LSB, and prints sndr_db, dnl_max_lsb, inl_max_lsb and missing codes. The agreement bench runs dc8 on transistors and the model at the same eight inputs, each with that run's own blocks, and prints code_error_lsb; it also prints the model's SNDR, DNL and INL at its corner. Figures of the clean-clone run of CI_COMMIT are given below.
+The model bench then converts a 4096-point coherent sine at -1 dBFS in bin 1967 (2.401 MHz) and a noiseless ramp of 64 points an LSB, and prints sndr_db, dnl_max_lsb, inl_max_lsb and missing codes. The agreement bench runs dc8 on transistors and the model at the same eight inputs, each with that run's own blocks, and prints code_error_lsb; it also prints the model's SNDR, DNL and INL at its corner. Figures of the clean-clone run of 75b7731 are given below.
 
-MODEL_TABLE_CI
+| Figure | slow, samples 1, 2, 3 | typical | fast |
+|---|---|---|---|
+| SNDR, model | 54.51, 54.28, 54.02 dB | 54.54 dB | 54.07 dB |
+| largest DNL, model | 0.16, 0.25, 0.33 LSB | 0.18 LSB | 0.29 LSB |
+| largest INL, model | 0.22, 0.24, 0.31 LSB | 0.22 LSB | 0.35 LSB |
+| comparator offset in the sample | -0.30, -0.77, -1.14 mV | | |
+| comparator noise at the comparator, an estimate | 98 uV rms | 110 uV rms | 128 uV rms |
+| code error against dc8 on transistors | | 0 LSB | 0 LSB (slow 1 LSB) |
+
+At slow the model gives 360 where the transistors give 359 at +0.3257 V, which meets model_agreement's 1 LSB exactly.
 
 The comparator sees the whole held difference at the first decision and 0.53 of it at the last (forced runs at slow), so an offset moves the last decisions' thresholds about twice as far as the first's, about 0.29 LSB of mid-scale DNL a mV. The typical and fast columns and the slow code error come from the agreement bench, whose runs carry no mismatch.
 
@@ -213,12 +245,12 @@ The figure of merit at 5 MS/s and typical is given below.
 
 | Part | Power | Source |
 |---|---|---|
-| analog supply, 48.08 uA at 1.20 V | 57.7 uW | supply bench, transistors with the extracted cdac, CI a8e972e |
-| reference pin, 15.12 uA at 1.00 V | 15.1 uW | the same run |
+| analog supply, 43.77 uA at 1.20 V | 52.5 uW | supply bench, transistors with the extracted cdac, CI 75b7731 |
+| reference pin, 15.06 uA at 1.00 V | 15.1 uW | the same run |
 | control logic | 199.0 uW | `make flow-power`, routed netlist with the logic bench's activity, a8e972e |
-| total | 271.8 uW | |
+| total | 266.6 uW | |
 
-With the model's SNDR at typical, 54.01 dB for a -1 dBFS sine near Nyquist (agreement bench, CI a8e972e), the effective number of bits is (54.01 - 1.76) / 6.02 = 8.68, and the figure of merit P / (2^ENOB f_s) is 132.6 fJ a conversion step, or 35.5 fJ without the logic. The logic's 60 MHz clock tree and registers take most of the power.
+With the model's SNDR at typical, 54.54 dB for a -1 dBFS sine near Nyquist (agreement bench, CI 75b7731), the effective number of bits is (54.54 - 1.76) / 6.02 = 8.77, and the figure of merit P / (2^ENOB f_s) is 122.3 fJ a conversion step, or 31.0 fJ without the logic. The logic has not changed since a8e972e. The logic's 60 MHz clock tree and registers take most of the power.
 
 ### 2.8 Sampling switch
 
@@ -285,11 +317,14 @@ The tests hold the measurement code (code extraction, endpoint fit, FFT SNDR, sw
 
 ## 5 Open items
 
-Every item that is not met or not built yet stands in signoff/pending, which `.ci/run` prints. No row of the specification that gates the sign-off is open: both configurations end SIGNOFF PASS. Three figures that no gating row holds are missed, and stand in the pending list with their reasons:
+Every item that is not met or not built yet stands in signoff/pending, which `.ci/run` prints. Every row of the specification is met. The converter's sign-off ends SIGNOFF OPEN, because one project row and one planted fault fail and stand in the list, and the drawn array's ends SIGNOFF PASS. The open items are listed below.
 
-- The drawn array's major-carry DNL is meant to stay within 0.25 LSB, and reaches 0.28 LSB at fast (code 255, `make array-carry`, section 2.2). A further cut of bit 7's time constant needs about a quarter more switch width, an estimated 2.5 uA of supply where 1.9 uA is left at typical, or a later comparator strobe, which changes the frame (doc/failures.rst, entries 20, 28 and 29).
-- The model's DNL misses the 0.5 LSB stretch goal in two of three samples at slow (0.53 and 0.66 LSB at code 255), where the comparator's offset is -1.4 and -1.8 mV. The offset sigma of 0.94 mV meets its own 1 mV budget, which gives about 0.27 LSB of mid-scale DNL a sigma, and no row allows trim or calibration.
-- The supply current at fast is 58.0 uA, where only the stretch row holds it (50 uA is the specification's limit at typical).
+- The comparator trim's largest step is 0.375 to 0.547 mV against 0.25 mV (row trim_step). Its smallest capacitor unit alone is about 0.3 mV at fast, so a smaller element is needed (doc/failures.rst, entry 40). No row of the clocked mode uses the trim.
+- The planted fault comparator_pair_width is not caught by the sign-off's rule. With one input device at half width the model's sampling deck finds no operating point in one of the three samples, so row sndr has no value there, while the other two give 46.89 and 46.81 dB (entry 44).
+- Whether trim code zero adds at most 5 % to the comparator's delay and energy a decision, against the same cell without the trim, has not been run.
+- The sign-off took 10,869 s of CPU against the 7,200 s it is meant to take, about 91 minutes of CI's 120 on a 2-core machine (section 2.5, entries 34 and 43).
+- The drawn array's major-carry DNL is meant to stay within 0.25 LSB, and reached 0.28 LSB at fast (code 255, `make array-carry`, section 2.2), a figure from before the comparator and the Cs trim changed that has not been rerun (entries 20, 28 and 29).
+- The supply current at fast is 52.3 uA, where only the stretch row holds it (50 uA is the specification's limit at typical).
 
 ## 6 Documents
 
