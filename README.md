@@ -92,7 +92,7 @@ The comparator is a StrongARM with an NMOS input pair of 40 x 2.5 um a device (1
 
 | Port | Direction | Function |
 |---|---|---|
-| ready | out | high once the latch has decided, low in reset; rises 0.33 to 0.45 ns after outp and outn have settled |
+| ready | out | high once the latch has decided, low in reset; rises 0.33 to 0.39 ns after outp and outn have settled |
 | trim[5:0] | in | offset trim: trim5 chooses the side, trim4 to trim0 switch binary PMOS capacitors onto son or sop; code zero loads neither side |
 | zero | in | closes a 0.15 x 0.13 um NMOS from inp to inn |
 
@@ -110,7 +110,7 @@ The offset bench finds the trip point by bisection at the first decision (0.600 
 | ready after outp and outn, slow / typical / fast | | 0.385 / 0.345 / 0.329 ns | CI 75b7731 |
 | open zero switch at fast: capacitance on each input, difference, leakage | | 0.160 fF, 0 fF, 1.82 pA | CI 75b7731 |
 
-The supply figures of the landed comparator are from scratch runs of 8ebce79 at four frames. The offset samples change completely whenever devices are added to the cell, so successive versions drew unrelated samples (0.909, 0.771 and 0.620 mV on the row's draw), and an estimate from each device's threshold sensitivity and the kit's mismatch coefficients, about 0.7 mV, is the fairer guide to the geometry (doc/failures.rst, entry 39). The trim misses its 0.25 mV step at every corner (entry 40). Whether code zero adds at most 5 % to the delay and to the energy of a decision against the same cell without the trim has not been run. Both stand in signoff/pending.
+The figures of the landed comparator are those of the review of commit 8ebce79 (offset bench with both draws, supply bench over four frames at three common modes) and its clean-clone run. The offset samples change completely whenever devices are added to the cell, so successive versions drew unrelated samples (0.909, 0.771 and 0.620 mV on the row's draw), and an estimate from each device's threshold sensitivity and the kit's mismatch coefficients, about 0.7 mV, is the fairer guide to the geometry (doc/failures.rst, entry 39). The trim misses its 0.25 mV step at every corner (entry 40). Whether code zero adds at most 5 % to the delay and to the energy of a decision against the same cell without the trim has not been run. Both stand in signoff/pending.
 
 ### 2.2 Drawn array
 
